@@ -1,0 +1,160 @@
+`timescale 1ns/1ps
+
+// Test sequencer for the kamfe readout channel. After a start it waits
+// FIRST_DELAY cycles, then fires count strobes and counts the discriminator
+// hits that arrive inside a window after each strobe's rising edge.
+module kamfe_sequencer #(
+  parameter int FIRST_DELAY = 200
+) (
+  input  logic        clock,
+  input  logic        reset,
+  input  logic        start,
+  input  logic        hit,
+  input  logic [7:0]  count,
+  input  logic [15:0] period,
+  input  logic [15:0] width,
+  input  logic [15:0] window_open,
+  input  logic [15:0] window_close,
+  input  logic [2:0]  trim_in,
+  output logic        strobe,
+  output logic        settle,
+  output logic [2:0]  trim,
+  output logic [7:0]  hits,
+  output logic        done
+);
+
+  localparam int DELAY_BITS = $clog2(FIRST_DELAY + 1);
+
+  typedef enum logic [1:0] {IDLE, WAIT, RUN, FINISHED} state_t;
+
+  state_t                state;
+  logic [DELAY_BITS-1:0] delay;
+  logic [15:0]           phase;
+  logic [7:0]            pulse;
+  logic                  start_q;
+  logic                  start_prev;
+  logic                  start_rise;
+
+  // Settle and trim
+  always_ff @(posedge clock or posedge reset)
+    if (reset) settle <= 1'b1;
+    else       settle <= 1'b0;
+
+  // Reset is the load enable here, so trim takes trim_in on every clock edge
+  // while reset is held; hold reset for at least one clock edge.
+  always_ff @(posedge clock)
+    if (reset) trim <= trim_in;
+
+  // Start edge
+  always_ff @(posedge clock or posedge reset)
+    if (reset) begin
+      start_q    <= 1'b0;
+      start_prev <= 1'b0;
+    end else begin
+      start_q    <= start;
+      start_prev <= start_q;
+    end
+
+  assign start_rise = start_q & ~start_prev;
+
+  // Hit capture
+  // A toggle flop clocked by hit catches discriminator pulses shorter than a
+  // clock period and needs no clear path back from the clock domain; two hits
+  // closer than about three clock cycles can merge.
+  logic       hit_toggle;
+  logic [2:0] hit_sync;
+  logic       hit_seen;
+
+  always_ff @(posedge hit or posedge reset)
+    if (reset) hit_toggle <= 1'b0;
+    else       hit_toggle <= ~hit_toggle;
+
+  always_ff @(posedge clock or posedge reset)
+    if (reset) hit_sync <= 3'b000;
+    else       hit_sync <= {hit_sync[1:0], hit_toggle};
+
+  assign hit_seen = hit_sync[1] ^ hit_sync[2];
+
+  // Phase delay to match the synchroniser
+  logic [15:0] phase_delayed [2];
+  logic [1:0]  running_delayed;
+
+  always_ff @(posedge clock or posedge reset)
+    if (reset) begin
+      phase_delayed[0] <= '0;
+      phase_delayed[1] <= '0;
+      running_delayed  <= 2'b00;
+    end else begin
+      phase_delayed[0] <= phase;
+      phase_delayed[1] <= phase_delayed[0];
+      running_delayed  <= {running_delayed[0], state == RUN};
+    end
+
+  logic in_window;
+
+  assign in_window = running_delayed[1]
+                   && phase_delayed[1] >= window_open
+                   && phase_delayed[1] <  window_close;
+
+  // Strobe sequence
+  always_ff @(posedge clock or posedge reset)
+    if (reset) begin
+      state  <= IDLE;
+      delay  <= '0;
+      phase  <= '0;
+      pulse  <= '0;
+      strobe <= 1'b0;
+      done   <= 1'b0;
+    end else begin
+      case (state)
+        IDLE, FINISHED:
+          if (start_rise) begin
+            state <= WAIT;
+            delay <= '0;
+            done  <= 1'b0;
+          end
+        WAIT:
+          if (delay == DELAY_BITS'(FIRST_DELAY - 1)) begin
+            if (count == 8'd0) begin
+              state <= FINISHED;
+              done  <= 1'b1;
+            end else begin
+              state  <= RUN;
+              phase  <= '0;
+              pulse  <= '0;
+              strobe <= width != 16'd0;
+            end
+          end else begin
+            delay <= delay + 1'b1;
+          end
+        RUN:
+          // Periods of 0 and 1 both run as one cycle.
+          if (17'(phase) + 17'd1 >= 17'(period)) begin
+            if (pulse == count - 8'd1) begin
+              state  <= FINISHED;
+              strobe <= 1'b0;
+              done   <= 1'b1;
+            end else begin
+              pulse  <= pulse + 8'd1;
+              phase  <= '0;
+              strobe <= width != 16'd0;
+            end
+          end else begin
+            phase  <= phase + 16'd1;
+            strobe <= 17'(phase) + 17'd1 < 17'(width);
+          end
+        default:
+          state <= IDLE;
+      endcase
+    end
+
+  // Hit count
+  always_ff @(posedge clock or posedge reset)
+    if (reset)
+      hits <= 8'd0;
+    else if (start_rise && (state == IDLE || state == FINISHED))
+      hits <= 8'd0;
+    else if (hit_seen && in_window && hits != 8'hFF)
+      hits <= hits + 8'd1;
+
+endmodule
