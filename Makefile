@@ -1,0 +1,19 @@
+SIGNOFF_CONFIG := signoff/kamfe.toml
+
+.PHONY: all inject test test-rtl signoff clean
+
+all: inject
+
+inject:
+	signoff sim $(SIGNOFF_CONFIG) inject --corner tt
+
+test: test-rtl signoff
+
+test-rtl:
+	bash tests/rtl/run.sh
+
+signoff:
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build spec
