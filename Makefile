@@ -4,10 +4,12 @@ SIGNOFF_CONFIG := signoff/kamfe.toml
 
 all: inject
 
+include rtl/cosim.mk
+
 inject:
 	signoff sim $(SIGNOFF_CONFIG) inject --corner tt
 
-test: test-rtl signoff
+test: test-rtl cosim signoff
 
 test-rtl:
 	bash tests/rtl/run.sh

@@ -1,0 +1,52 @@
+`timescale 1ns/1ps
+
+// Sequencer as ngspice's d_cosim sees it: one input vector and one output
+// vector, with the run settings of the channel bench fixed inside.
+// A 19.5 fC pulse crosses the 13 fC threshold about 0.5 us after the strobe and a
+// 66 fC pulse about 0.2 us after it, so the window opens after one cycle.
+module kamfe_sequencer_cosim #(
+  parameter int COUNT        = 4,
+  parameter int PERIOD       = 100,
+  parameter int WIDTH        = 50,
+  parameter int WINDOW_OPEN  = 1,
+  parameter int WINDOW_CLOSE = 95,
+  parameter int TRIM         = 4
+) (
+  input  wire [3:0]  inputs,
+  output wire [13:0] outputs
+);
+
+  // d_cosim maps the first node of each vector to its most significant bit.
+  wire       clock;
+  wire       reset;
+  wire       start;
+  wire       hit;
+  wire       strobe;
+  wire       settle;
+  wire [2:0] trim;
+  wire [7:0] hits;
+  wire       done;
+
+  assign {clock, reset, start, hit} = inputs;
+
+  kamfe_sequencer sequencer (
+    .clock        (clock),
+    .reset        (reset),
+    .start        (start),
+    .hit          (hit),
+    .count        (8'(COUNT)),
+    .period       (16'(PERIOD)),
+    .width        (16'(WIDTH)),
+    .window_open  (16'(WINDOW_OPEN)),
+    .window_close (16'(WINDOW_CLOSE)),
+    .trim_in      (3'(TRIM)),
+    .strobe       (strobe),
+    .settle       (settle),
+    .trim         (trim),
+    .hits         (hits),
+    .done         (done)
+  );
+
+  assign outputs = {strobe, settle, trim, hits, done};
+
+endmodule
