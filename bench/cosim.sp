@@ -14,14 +14,22 @@ rreset reset_far reset 50
 vstart start_far 0 pwl(0 0 10u 0 10.005u {vdd})
 rstart start_far start 50
 
+* trim code 4 into the sequencer
+vtrim2 trim2_far 0 {vdd}
+vtrim1 trim1_far 0 0
+vtrim0 trim0_far 0 0
+rtrim2 trim2_far trim2 1k
+rtrim1 trim1_far trim1 1k
+rtrim0 trim0_far trim0 1k
+
 * inputs to the sequencer
 * One threshold, because a band between in_low and in_high gives an unknown on each
 * edge, and the clock and the hit flop count 0 to x to 1 as two rising edges.
-ainputs [clock reset start hit] [clock_d reset_d start_d hit_d] input_bridge
+ainputs [clock reset start hit trim2 trim1 trim0] [clock_d reset_d start_d hit_d trim2_d trim1_d trim0_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-* sequencer: count 4, period 100, width 50, window 1 to 95 cycles, trim 4
-asequencer [clock_d reset_d start_d hit_d]
+* sequencer: count 4, period 100, width 50, window 1 to 95 cycles
+asequencer [clock_d reset_d start_d hit_d trim2_d trim1_d trim0_d]
 + [strobe_d settle_d trim2_d trim1_d trim0_d hits7_d hits6_d hits5_d hits4_d hits3_d hits2_d hits1_d hits0_d done_d]
 + sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/ivlng.so"

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // Sequencer as ngspice's d_cosim sees it: one input vector and one output
-// vector, with the run settings of the channel bench fixed inside.
+// vector, with the run settings of the channel bench fixed inside. The trim
+// code comes in through the input vector, from bench sources.
 // A 19.5 fC pulse crosses the 13 fC threshold about 0.5 us after the strobe and a
 // 66 fC pulse about 0.2 us after it, so the window opens after one cycle.
 module kamfe_sequencer_cosim #(
@@ -9,10 +10,9 @@ module kamfe_sequencer_cosim #(
   parameter int PERIOD       = 100,
   parameter int WIDTH        = 50,
   parameter int WINDOW_OPEN  = 1,
-  parameter int WINDOW_CLOSE = 95,
-  parameter int TRIM         = 4
+  parameter int WINDOW_CLOSE = 95
 ) (
-  input  wire [3:0]  inputs,
+  input  wire [6:0]  inputs,
   output wire [13:0] outputs
 );
 
@@ -21,13 +21,14 @@ module kamfe_sequencer_cosim #(
   wire       reset;
   wire       start;
   wire       hit;
+  wire [2:0] trim_in;
   wire       strobe;
   wire       settle;
   wire [2:0] trim;
   wire [7:0] hits;
   wire       done;
 
-  assign {clock, reset, start, hit} = inputs;
+  assign {clock, reset, start, hit, trim_in} = inputs;
 
   kamfe_sequencer sequencer (
     .clock        (clock),
@@ -39,7 +40,7 @@ module kamfe_sequencer_cosim #(
     .width        (16'(WIDTH)),
     .window_open  (16'(WINDOW_OPEN)),
     .window_close (16'(WINDOW_CLOSE)),
-    .trim_in      (3'(TRIM)),
+    .trim_in      (trim_in),
     .strobe       (strobe),
     .settle       (settle),
     .trim         (trim),

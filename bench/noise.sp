@@ -1,0 +1,63 @@
+* kamfe noise: ENC at 5 and 10 pF with 5 nA each way, from .noise on the schematic
+.include ../spice/kamfe_pzamp.spice
+.include ../spice/kamfe_shaper.spice
+.include ../spice/kamfe_channel.spice
+.param cdet=5p drawn=5n sourced=1e-21 code=3 threshold=0.215
+.param charge=13f tstep=20u
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+.include detector.inc
+.include references.inc
+.include idle.inc
+
+* charge from a bench capacitor, 10 ns edge through 50 Ohm; also the noise input
+ccharge in charge_plate 100f
+vcharge charge_far 0 pwl(0 0 {tstep} 0 {tstep+10n} {-charge/100f}) ac 1
+rcharge charge_far charge_plate 50
+
+xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss kamfe_channel
+chit hit 0 20f
+
+.options method=gear reltol=1e-4
+
+* ENC is the integrated output noise over the peak of one electron, taken from
+* a 13 fC pulse at the same detector and leakage.
+.control
+set sqrnoise
+let worst = vector(2) * 0
+let volts_per_electron = vector(2) * 0
+let index = 0
+foreach detector 5p 10p
+  foreach direction 1 2
+    alterparam cdet = $detector
+    alterparam drawn = 5n
+    alterparam sourced = 1e-21
+    if $direction = 2
+      alterparam drawn = 1e-21
+      alterparam sourced = 5n
+    end
+    reset
+    tran 5n 30u
+    meas tran base avg v(shout) from=18u to=20u
+    meas tran peak max v(shout) from=20u to=25u
+    let volts_per_electron[0] = (peak - base) / (13f / 1.602177e-19)
+    noise v(shout) vcharge dec 20 100 100meg 1
+    let enc = sqrt(onoise_total) / volts_per_electron[0]
+    echo "enc_{$detector}_{$direction}_e = $&enc"
+    print all > contributions_{$detector}_{$direction}.txt
+    echo "enc_total = $&enc" >> contributions_{$detector}_{$direction}.txt
+    if enc > worst[index]
+      let worst[index] = enc
+    end
+    destroy all
+  end
+  let index = index + 1
+end
+let enc_5 = worst[0]
+let enc_10 = worst[1]
+echo "enc_5pf_e = $&enc_5"
+echo "enc_10pf_e = $&enc_10"
+.endc
+.end
