@@ -41,10 +41,10 @@ echo "gain_mv_per_fc = $&gain_mv_per_fc"
 echo "peak_time_us = $&peak_time_us"
 echo "trim_code = $&code"
 
-* CSPA open-loop gain as out over in at 10 kHz, inside the closed loop
+* CSPA open-loop gain as out over in at 1 kHz, inside the closed loop
 ac dec 20 100 1g
-meas ac out_db find vdb(xchannel.out) at=10k
-meas ac in_db find vdb(in) at=10k
+meas ac out_db find vdb(xchannel.out) at=1k
+meas ac in_db find vdb(in) at=1k
 let open_loop_gain_db = out_db - in_db
 echo "open_loop_gain_db = $&open_loop_gain_db"
 .endc

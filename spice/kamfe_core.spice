@@ -1,0 +1,223 @@
+* kamfe charge-sensitive preamplifier with matched MOSFET feedback
+.subckt kamfe_core in out vg2 settle ibias vdd vss
+
+* bias input, 10 uA
+* 4/4 um units of 1.25 uA
+xmbias ibias ibias vss vss sg13_lv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpfeed bias_p ibias vss vss sg13_lv_nmos w=4u l=4u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpdiode bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* source gate filter, 4 MOhm on 20 pF
+* The sources copy their diode 25 times, and with it the noise of every mirror back to the
+* bench reference. A 2 kHz corner keeps that noise, and the resistor's own, far below the
+* shaper's band.
+xrquiet bias_p bias_quiet vss rppd w=0.5u l=7692u b=0
+xcquiet1 bias_quiet vdd cap_cmim w=81.65u l=81.65u
+xcquiet2 bias_quiet vdd cap_cmim w=81.65u l=81.65u
+
+* cascode biases
+* long diodes at 1.25 uA leave 0.15 to 0.3 V across the current sources below the cascodes
+xmncfeed cascode_n_raw bias_p vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmncdiode cascode_n_raw cascode_n_raw vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cascode gate filter, 1 MOhm on 5 pF
+* Noise on the input cascode's gate reaches the input device's drain, so it is filtered too.
+xrcascode cascode_n_raw cascode_n vss rppd w=0.5u l=1923u b=0
+xccascode cascode_n vss cap_cmim w=57.7u l=57.7u
+xmpcdiode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpcfeed cascode_p ibias vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* input device, 140 uA
+* 28 fingers of 5 um at 5 uA each, in weak inversion
+* The cascode lifts the fold node's resistance, which the input device alone held to 15 kOhm.
+xm1 drain in vss vss sg13_lv_nmos w=140u l=1u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u
+xm1cascode fold cascode_n drain vss sg13_lv_nmos w=140u l=0.5u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u
+
+* folded cascode, 5 uA output branch
+* 25 source units give 145 uA, because the feed runs 15 % above its diode at 0.67 V of drain
+xmsource fold bias_quiet vdd vdd sg13_lv_pmos w=8u l=2u m=25 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpcascode high cascode_p fold vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmncascode high cascode_n sink vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsink sink ibias vss vss sg13_lv_nmos w=4u l=4u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* dominant pole, 5 pF
+xccomp high vss cap_cmim w=57.7u l=57.7u
+
+* level shift to out, 10 uA
+* out has to sit at the input level, so the high node drives it through a follower
+xmfollow vdd high out vss sg13_lv_nmos w=24u l=0.5u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmfsink out ibias vss vss sg13_lv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* feedback
+* 18.26 um square gives 0.5 pF at 1.5 fF/um2
+* Mf has 120 um2 of gate for about 0.4 mV of threshold mismatch between units.
+xcf in out cap_cmim w=18.26u l=18.26u
+xmf out vgf in vss sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pole-zero pair, N = 4 units of Cf and Mf
+xcpz1 out vg2 cap_cmim w=18.26u l=18.26u
+xcpz2 out vg2 cap_cmim w=18.26u l=18.26u
+xcpz3 out vg2 cap_cmim w=18.26u l=18.26u
+xcpz4 out vg2 cap_cmim w=18.26u l=18.26u
+xmpz1 vg2 vgf out vss sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpz2 vg2 vgf out vss sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpz3 vg2 vgf out vss sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpz4 vg2 vgf out vss sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* input level replica
+* One input finger with its cascode, fed by 1/28 of the source and of the output branch,
+* so that it runs at the input device's density whatever the mirror errors.
+xmrsource replica_fold bias_quiet vdd vdd sg13_lv_pmos w=7.14u l=2u as=2.43p ad=2.43p ps=14.96u pd=14.96u
+xmrinput replica_drain replica vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmrincascode replica_fold cascode_n replica_drain vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmrcascode replica cascode_p replica_fold vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrsink replica ibias vss vss sg13_lv_nmos w=0.57u l=4u as=0.19p ad=0.19p ps=1.82u pd=1.82u
+xcreplica replica vss cap_cmim w=25.8u l=25.8u
+
+* nanoampere references
+* Divided by ten twice with parallel units, then into 18 units of about 1 nA. The PMOS
+* units are the precise ones, because in weak inversion an NMOS gains about 20 % of
+* current from 0.2 to 0.9 V of drain.
+xmmfeed micro_p ibias vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmmdiode micro_p micro_p vdd vdd sg13_lv_pmos w=2u l=4u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnfeed nano_n micro_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmndiode nano_n nano_n vss vss sg13_lv_nmos w=1u l=40u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpfeedn nano_p nano_n vss vss sg13_lv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdioden nano_p nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VGF replica, f0 of two nano_p units
+* A unit like Mf carries f0 with its source on the replica level. The follower keeps VGF
+* stiff, because a kick on VGF moves Mf and Mpz together and the shaper sees N times it.
+xmf0 f0_drain nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfreplica f0_drain vgf replica vss sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvgf vdd f0_drain vgf vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvgfsink vgf nano_n vss vss sg13_lv_nmos w=1u l=40u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcf0 f0_drain vss cap_cmim w=8.2u l=8.2u
+
+* constant of the pole-zero pair
+* each Mpz unit draws about f0 out of vg2 at rest, so N copies of the f0 source return it
+xmf0pz1 vg2 nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmf0pz2 vg2 nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmf0pz3 vg2 nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmf0pz4 vg2 nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* leakage servo: integrator
+* out against the replica level with a quarter unit of tail, about 4 nS
+xmitail servo_tail nano_p vdd vdd sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmiout servo_mirror out servo_tail vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmiref servo_hold replica servo_tail vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmidiode servo_mirror servo_mirror vss vss sg13_lv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmimirror servo_hold servo_mirror vss vss sg13_lv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* integrator capacitor, 5 pF
+* An eighth of it goes to vdd, so that the hold node comes up near its balance with the
+* supply. From ground the integrator would need 0.6 ms to lift it, beyond the reset time.
+xchold servo_hold vss cap_cmim w=54u l=54u
+xcholdup servo_hold vdd cap_cmim w=20.4u l=20.4u
+
+* fast mode
+* A second integrator input of four copies of the first, switched on while settle is high.
+* Raising the first one's tail instead would shift its offset when settle falls, and the
+* slow mode would take a millisecond to recover it.
+* The switches are of minimum size, because a gate at the supply leaks about 40 pA/um2
+* into the channel, and 10 um2 would pass as much as the integrator's own current.
+xmftail fast_source nano_p vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfswitch fast_source settle fast_tail vss sg13_lv_nmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfout fast_mirror out fast_tail vdd sg13_lv_pmos w=1u l=10u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfref servo_hold replica fast_tail vdd sg13_lv_pmos w=1u l=10u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfdiode fast_mirror fast_mirror vss vss sg13_lv_nmos w=0.5u l=80u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmfmirror fast_sink fast_mirror vss vss sg13_lv_nmos w=0.5u l=80u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmfdisconnect servo_hold settle fast_sink vss sg13_lv_nmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Lift the open switch's far side to vdd, because an NMOS at zero gate-source voltage
+* would leak 25 pA into the hold node and shift the slow mode's balance by 7 mV.
+xmfkeep fast_sink settle vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reference of the output pair
+* About 0.15 V, so that the hold node stays 0.09 V or more above ground for 10 nA of
+* sinking. It must not move with settle, or the output would jump when settle falls.
+xmsrfeed steer_ref nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsrdiode steer_ref steer_ref vss vss sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* leakage servo: class-AB output
+* The pair splits 24 units, and each side gives up 11 units before its diode, so the
+* output devices idle near one unit and carry up to 13 units one way or the other.
+xmsteer steer_tail nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsteerhold steer_sink servo_hold steer_tail vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsteerref steer_source steer_ref steer_tail vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkfeed steer_offset nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkdiode steer_offset steer_offset vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmksink steer_sink steer_offset vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmksource steer_source steer_offset vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdsink steer_sink steer_sink vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdsource steer_source steer_source vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmturn source_gate steer_source vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdturn source_gate source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sink cascode bias
+* The sinks into in and vg2 see 0.3 V and 0.45 V. Cascodes put both drains at the same
+* level, so the copies match on the sinking side too.
+xmsbfeed sink_bias micro_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsbdiode sink_bias sink_bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* servo current into in
+xmlsource in source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink sink_in steer_sink vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc in sink_bias sink_in vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* N copies into vg2
+xmlsource1 vg2 source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsource2 vg2 source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsource3 vg2 source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsource4 vg2 source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink1 sink1 steer_sink vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink2 sink2 steer_sink vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink3 sink3 steer_sink vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink4 sink4 steer_sink vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc1 vg2 sink_bias sink1 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc2 vg2 sink_bias sink2 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc3 vg2 sink_bias sink3 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc4 vg2 sink_bias sink4 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+cw_cascode_n_raw cascode_n_raw vss 1f
+cw_bias_quiet bias_quiet vss 2f
+cw_in in vss 5f
+cw_settle settle vss 2f
+cw_ibias ibias vss 2f
+cw_out out vss 5f
+cw_vg2 vg2 vss 5f
+cw_vgf vgf vss 3f
+cw_fold fold vss 3f
+cw_drain drain vss 2f
+cw_high high vss 2f
+cw_sink sink vss 1f
+cw_replica replica vss 2f
+cw_replica_fold replica_fold vss 1f
+cw_replica_drain replica_drain vss 0.5f
+cw_f0_drain f0_drain vss 1f
+cw_bias_p bias_p vss 3f
+cw_cascode_n cascode_n vss 1f
+cw_cascode_p cascode_p vss 1f
+cw_micro_p micro_p vss 1f
+cw_nano_n nano_n vss 2f
+cw_nano_p nano_p vss 3f
+cw_servo_tail servo_tail vss 1f
+cw_servo_mirror servo_mirror vss 1f
+cw_fast_source fast_source vss 0.5f
+cw_fast_tail fast_tail vss 1f
+cw_fast_mirror fast_mirror vss 0.5f
+cw_fast_sink fast_sink vss 0.5f
+cw_servo_hold servo_hold vss 1f
+cw_steer_ref steer_ref vss 0.5f
+cw_steer_tail steer_tail vss 1f
+cw_steer_offset steer_offset vss 1f
+cw_steer_sink steer_sink vss 2f
+cw_steer_source steer_source vss 1f
+cw_source_gate source_gate vss 2f
+cw_sink_bias sink_bias vss 2f
+cw_sink_in sink_in vss 0.5f
+cw_sink1 sink1 vss 0.5f
+cw_sink2 sink2 vss 0.5f
+cw_sink3 sink3 vss 0.5f
+cw_sink4 sink4 vss 0.5f
+.ends kamfe_core

@@ -1,0 +1,51 @@
+* kamfe real-pole amplifier
+.subckt kamfe_pzamp vg2 pzout vr2 trim2 trim1 trim0 ibias vdd vss
+
+xota vr2 vg2 pzout ibias vdd vss kamfe_ota
+
+* feedback resistor, 475 kOhm
+* 6 % short of 0.5 us on 1 pF, which the amplifiers' 60 ns of delay makes up
+xrf2 pzout vg2 vss rppd w=0.5u l=925.2u b=0
+
+* feedback capacitor, (0.8 + 0.0575 code) pF
+xcf2 pzout vg2 cap_cmim w=23.04u l=23.04u
+
+* trim units of 57.5 fF, binary weighted
+* The switches sit on the virtual-ground side, where the level is fixed at vr2, so their
+* resistance does not move with the signal. An open unit's plate is tied to vss: left
+* floating it follows pzout below ground on large pulses, and the open switch passes charge.
+xcu0 pzout unit0 cap_cmim w=6.14u l=6.14u
+xcu1a pzout unit1 cap_cmim w=6.14u l=6.14u
+xcu1b pzout unit1 cap_cmim w=6.14u l=6.14u
+xcu2a pzout unit2 cap_cmim w=6.14u l=6.14u
+xcu2b pzout unit2 cap_cmim w=6.14u l=6.14u
+xcu2c pzout unit2 cap_cmim w=6.14u l=6.14u
+xcu2d pzout unit2 cap_cmim w=6.14u l=6.14u
+
+* trim switches
+* 2 um gives about 1 kOhm, a few ns with 0.23 pF
+xms0 unit0 trim0 vg2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms1 unit1 trim1 vg2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms2 unit2 trim2 vg2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ties of open units
+xmtie0 unit0 trim0_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtie1 unit1 trim1_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtie2 unit2 trim2_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* trim inverters
+xminv0n trim0_n trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminv0p trim0_n trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv1n trim1_n trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminv1p trim1_n trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv2n trim2_n trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminv2p trim2_n trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+cw_unit0 unit0 vss 1f
+cw_unit1 unit1 vss 1f
+cw_unit2 unit2 vss 1f
+cw_trim0_n trim0_n vss 0.5f
+cw_trim1_n trim1_n vss 0.5f
+cw_trim2_n trim2_n vss 0.5f
+.ends kamfe_pzamp
