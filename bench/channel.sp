@@ -12,9 +12,11 @@ vground vss 0 0
 .include references.inc
 
 * tester clock, reset and two starts
+* The clock starts 1 us after the operating point, because a timestep rejected while the
+* circuit leaves its operating point reverses time in the Icarus shim and voids the run.
 * The injector level moves from 195 to 65 mV between the two runs, slowly, so
 * that its plate carries the change into the input as a small current.
-vclock clock_far 0 pulse(0 {vdd} 50n 5n 5n 45n 100n)
+vclock clock_far 0 pulse(0 {vdd} 1.05u 5n 5n 45n 100n)
 rclock clock_far clock 50
 vreset reset_far 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 rreset reset_far reset 50

@@ -1,6 +1,50 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and fix.
+Failures met while designing, each with its cause and fix. Unless a note says otherwise, the runs were made at typical with ``signoff sim signoff/kamfe.toml BENCH --corner tt`` (or a private copy of the configuration with the same bench) on the schematic.
 
-No design failure has been met yet. The injector met both its rows on the first run at typical (``signoff sim signoff/kamfe.toml inject --corner tt``).
+Kit behaviour that shaped several blocks
+----------------------------------------
+
+- A sg13_lv NMOS in weak inversion gains about 20 % of current from 0.2 to 0.9 V of drain, even at L = 40 um, so its output resistance at nanoamperes is that of an Early voltage of about 1.5 V. The sg13_lv PMOS does not have this. Nanoampere ratios in the core therefore come from PMOS units, and the NMOS sinks of the core, the restorer and the bias block are cascoded.
+- Mirrors whose fingers differ in width don't keep their drawn ratio: one 32 um finger carried 7.8 times an 8 um finger, and the OTA drew 63 uA instead of 35. Every mirror of the OTA now uses equal fingers, the restorer's tail reference equal 0.8 um fingers, and an NMOS stack of 16 units runs 2.5 to 3 % below its ratio, which the restorer corrects with 1.025 um units.
+- A thin-oxide gate at the supply tunnels about 40 pA/um2. Switches that touch nanoampere nodes (the servo's fast mode) are of minimum size.
+
+Core
+----
+
+- **Open-loop gain of 64 dB.** The input device alone held the fold node to about 15 kOhm. An NMOS cascode on the input device and longer sources raised it to 76 dB (``bench/cspa.sp``).
+- **Replica 10 to 20 mV off the input level.** The replica ran at another current density, and drain bias moves the level by about 30 mV/V. It is now one cascoded input finger fed with exactly 1/28 of the source and of the output branch, 0.9 mV from ``in``.
+- **f0 twice too high, servo idle current uncontrolled.** The NMOS drain effect above. Fixed with PMOS ratios and cascoded NMOS sinks.
+- **Servo offset of 0.5 nA.** Gate tunnelling of a switch at the supply leaked into the hold node. Fixed with minimum-size switches.
+- **``out`` jumped when ``settle`` fell.** The output pair was referenced to the integrator's own mirror diode, the fast mode raised one tail (3.5 mV of offset), and the open NMOS branch leaked 25 pA at zero gate voltage (7 mV). A separate reference diode, a second switched integrator input at the same current density, and a PMOS that lifts the open switch's far side to ``vdd`` fixed them.
+- **Sinking side 8 mV off.** The hold node sat at 36 mV and put the integrator output in triode. The output pair's reference was raised to 0.15 V.
+- **Step 6 % above Q/Cf.** Mf has -31 fF of source-drain transcapacitance, so Cf is effectively 474 fF. The charge into ``vg2`` stays at N Q. Mf's 86 fF of gate-drain capacitance kicked VGF by 4.5 mV at 13 fC, so VGF is buffered by a follower.
+- **Pole-zero residual of 0.39 % at 6 us after a 13 fC peak.** It comes from the 0.155 V across each Mpz unit (drain-induced barrier lowering): 0.02 % with ``vg2`` held at 0.31 V, 0.44 % at 0.45 V. L = 120 um did not help. Narrower Mpz units would cancel it at one corner only and break the identical-unit rule, so the residual stands in the tail budget.
+- **ENC of 1130 e at 5 pF in the first channel run.** The input device's 25 PMOS sources copied the noise of every mirror back to the bench reference (the core's own diode gave 460 e, the bias block 270 to 290 e each), and the input cascode's gate noise gave 200 e. The source gates now sit behind 4 MOhm and 20 pF (2 kHz) and the cascode gate behind 1 MOhm and 5 pF. ENC fell to 717 e (``signoff sim signoff/kamfe.toml noise --corner tt``).
+- **Bench charge 6 % low.** ngspice's default largest step under-resolved the 66 fC edge; ``bench/cspa.sp`` sets a 0.1 us largest step.
+
+Pole-zero amplifier and shaper
+------------------------------
+
+- **An offset loop at ``vg2`` that was not needed.** The core puts N times the detector leakage into ``vg2``, up to 20 nA, and the first brief for the amplifier took that for volts on Rf2. It is 10 mV (20 nA on 500 kOhm), as the plan says, and the restorer removes it. A gm-C loop with 5 MOhm into ``vg2`` had been built and added about 95 e of noise; it was removed and ``kamfe_pzamp`` lost its ``settle`` port.
+- **Open trim plates below ground.** A floating open unit followed ``pzout`` to -0.09 V on large pulses and its switch passed charge. Open units are now tied to ``vss`` through the inverted trim bit, and the shaper's C1 switches sit on the ``middle`` side.
+- **Peaking time 1.09 us at code 3.** The amplifiers added 115 ns. The Miller capacitor went from 2 to 1 pF (about 60 ns of delay) and every time-constant resistor was cut by 6 %, so codes 3 and 4 give 0.975 and 1.028 us (``bench/amplifiers_trim.sp``).
+
+Baseline restorer and bias
+--------------------------
+
+- **7 mV of baseline error after reset.** The sourcing path of the first restorer had one more mirror node than its sinking path, and that node recharged through 0.5 nA when ``settle`` fell: +20 fC on ``vhold``, +7.4 mV at ``shout``, decaying over 500 us. The fast mode now uses separate switched copies, so no mirror node changes state with ``settle`` (-1.7 fC).
+- **No start from an empty hold node.** The first restorer's output cascodes were gated by ``vhold``, so at ``vhold`` = 0 both outputs were off. The output stacks no longer depend on ``vhold``.
+- **Switching diode units dumped charge.** Changing the division at the last stage put 70 to 80 fC of channel charge on ``vhold`` (-25 mV at ``shout``). Fixed by the separate fast-mode copies above.
+- **Every bias output 8 % high.** The bias block's NMOS mirror had the drain effect above. It is cascoded now, leaving +1 %.
+- **VR2 gave 190 e of ENC.** Its 400 kOhm and 10 pF filter put the corner at 40 kHz, inside the reach of the pole-zero amplifier's noise gain. It is 2 MOhm and 20 pF now (4 kHz).
+
+Benches
+-------
+
+- **``.ac`` after ``.tran`` was not run.** In the signoff run only the first analysis of a plain deck ran. The gain deck runs both from a ``.control`` block.
+- **``vector(2)`` is not zero.** It holds 0 and 1, and the tail deck reported 1 % as its 66 fC tail. The worst-case vectors start from ``vector(2) * 0``.
+- **Wrong per-device noise totals.** ngspice reports a device total for the kit's OSDI devices that is not the sum of its sources (5.8 V2 against 8 nV2). ``bench/noise_contributions.py`` sums each device's sources instead.
+- **No operating point at slow.** The whole channel failed to converge at slow in the leakage and channel benches, and in one mismatch sample of thirty at typical. ``itl1=500 itl2=500`` and ``rshunt=1e13`` (0.1 pA at 1 V from each node) in the configuration's ``[spice]`` options let every run converge.
+- **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.

@@ -27,21 +27,20 @@ def figure(output, name):
 
 class NoiseContributions(unittest.TestCase):
 
-    def test_known_split(self):
+    def assert_split(self, case):
         # 3 and 1 parts of 4 in power of 200 e: 173.2 e and 100 e
-        result = run("two_devices.txt")
+        result = run(case)
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = [line for line in result.stdout.splitlines() if line.startswith("contribution")]
         self.assertIn("xchannel.xcore.xm1 173 e", lines[0])
         self.assertIn("xchannel.xpzamp.xrf2 100 e", lines[1])
         self.assertAlmostEqual(figure(result.stdout, "rppd_thermal_e"), 100.0, places=1)
 
+    def test_known_split(self):
+        self.assert_split("two_devices.txt")
+
     def test_order_of_lines(self):
-        result = run("two_devices_reversed.txt")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        lines = [line for line in result.stdout.splitlines() if line.startswith("contribution")]
-        self.assertIn("xchannel.xcore.xm1 173 e", lines[0])
-        self.assertIn("xchannel.xpzamp.xrf2 100 e", lines[1])
+        self.assert_split("two_devices_reversed.txt")
 
     def test_lowest_rppd_either_order(self):
         # 100 e in one case and 20 e in the other: the lower is reported
