@@ -48,3 +48,8 @@ Benches
 - **Wrong per-device noise totals.** ngspice reports a device total for the kit's OSDI devices that is not the sum of its sources (5.8 V2 against 8 nV2). ``bench/noise_contributions.py`` sums each device's sources instead.
 - **No operating point at slow.** The whole channel failed to converge at slow in the leakage and channel benches, and in one mismatch sample of thirty at typical. ``itl1=500 itl2=500`` and ``rshunt=1e13`` (0.1 pA at 1 V from each node) in the configuration's ``[spice]`` options let every run converge.
 - **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.
+
+Open
+----
+
+- **Baseline drop after the opposite pulse.** In the channel run at typical (``signoff sim signoff/kamfe.toml channel --corner tt``) the baseline sits at 147 mV before the first strobe and at 134 mV before each later 19.5 fC strobe, and at 137 mV through the 6.5 fC run 60 us later. ``shout`` reaches 42 mV on the injector's opposite pulse. A run with the core's gate filters shorted gave the same figures. A kick on ``vhold`` from the shaper's clipping input stage is the suspect, not yet shown.
