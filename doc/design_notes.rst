@@ -49,7 +49,12 @@ Benches
 - **No operating point at slow.** The whole channel failed to converge at slow in the leakage and channel benches, and in one mismatch sample of thirty at typical. ``itl1=500 itl2=500`` and ``rshunt=1e13`` (0.1 pA at 1 V from each node) in the configuration's ``[spice]`` options let every run converge.
 - **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.
 
+Sequencer
+---------
+
+- **Baseline 16 mV low through the channel run.** The sequencer set ``settle`` and loaded ``trim`` only on a clock edge, and ngspice found the operating point before the first one. The servo's fast mode then switched on 1 us into the run, kicked ``out`` 54 mV above ``in``, and the normal mode, released 4 us later, took hundreds of microseconds to bring it back, so the baseline read 134 mV before the later 19.5 fC strobes. ``settle`` and ``trim`` now follow reset without a clock edge (the held code loads on the edge on which ``settle`` falls), ``out`` stays within 3 mV of ``in`` through reset, and the directed test checks both outputs before the first clock edge.
+
 Open
 ----
 
-- **Baseline drop after the opposite pulse.** In the channel run at typical (``signoff sim signoff/kamfe.toml channel --corner tt``) the baseline sits at 147 mV before the first strobe and at 134 mV before each later 19.5 fC strobe, and at 137 mV through the 6.5 fC run 60 us later. ``shout`` reaches 42 mV on the injector's opposite pulse. A run with the core's gate filters shorted gave the same figures. A kick on ``vhold`` from the shaper's clipping input stage is the suspect, not yet shown.
+- **Baseline 6 to 8 mV below ``vblr`` in the channel run.** At typical (``signoff sim signoff/kamfe.toml channel --corner tt``) the baseline is 142 to 144 mV before each strobe, against 150 mV in the restorer's own bench. ``pzout`` sits 10 mV below VR2 with 5 nA drawn, as it should, so the restorer's hold node is about 1.5 mV short of its balance 25 us after release. The cause is not found yet. ``out`` also moves 10 mV down over the four 19.5 fC strobes as the servo integrates the unequal lobes of each pulse pair, but its copies keep ``pzout`` within 0.1 mV.

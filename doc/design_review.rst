@@ -41,7 +41,7 @@ The plan was reviewed before design work. The cases below held for the plan. Eac
    * - Injector's opposite pulse takes ``shout`` 97 mV below the baseline
      - minor
      - clean recovery before the next strobe
-     - still open: ``bench/channel.sp`` prints the minimum of ``shout`` (42 mV at typical) and the baseline before each strobe, which drops from 147 to 134 mV after the first 19.5 fC pulse pair and stays there for over 60 us; listed in ``signoff/pending`` as opposite_pulse_recovery
+     - ``bench/channel.sp`` prints the minimum of ``shout`` (49 mV at typical) and the baseline before each strobe, which stays within 2 mV from strobe to strobe; it sits 6 to 8 mV below ``vblr``, listed in ``signoff/pending`` as baseline_in_channel
    * - Start-up run with a running 10 MHz clock takes an hour a corner
      - minor
      - sequencer in reset with its clock stopped during the start-up run

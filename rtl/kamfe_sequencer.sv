@@ -36,14 +36,22 @@ module kamfe_sequencer #(
   logic                  start_rise;
 
   // Settle and trim
-  always_ff @(posedge clock or posedge reset)
-    if (reset) settle <= 1'b1;
-    else       settle <= 1'b0;
+  // Both follow reset without a clock edge, so the fast modes and the trim
+  // switches have defined levels from the moment reset is asserted, with the
+  // clock stopped. The held trim code is loaded on the first clock edge after
+  // release, the edge on which settle falls.
+  logic       settle_hold;
+  logic [2:0] trim_hold;
 
-  // Reset is the load enable here, so trim takes trim_in on every clock edge
-  // while reset is held; hold reset for at least one clock edge.
+  always_ff @(posedge clock or posedge reset)
+    if (reset) settle_hold <= 1'b1;
+    else       settle_hold <= 1'b0;
+
   always_ff @(posedge clock)
-    if (reset) trim <= trim_in;
+    if (reset || settle_hold) trim_hold <= trim_in;
+
+  assign settle = reset | settle_hold;
+  assign trim   = settle ? trim_in : trim_hold;
 
   // Start edge
   always_ff @(posedge clock or posedge reset)

@@ -67,6 +67,9 @@ module kamfe_sequencer_tb;
     // Reset
     // Raise reset after time zero, since the hit flop is reset only by an edge.
     #10 reset = 1'b1;
+    #1;
+    check("settle high before any clock edge", settle === 1'b1);
+    check("trim follows trim_in before any clock edge", trim === 3'b101);
     repeat (3) @(posedge clock);
     #1;
     check("settle high in reset", settle == 1'b1);

@@ -15,7 +15,7 @@ The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical cop
 
 ## Status
 
-The whole channel is built on transistors and detects at all three corners of the signed run. The core is not drawn yet, the stability and start-up benches, the per-die trim search, the model and the sequencer's logic benches and flow are not built yet, and each of those rows stands in `signoff/pending` with its reason.
+The whole channel is built on transistors and detects at all three corners of the signed run, with the leakage either way. The core is not drawn yet, the stability and start-up benches, the per-die trim search, the model and the sequencer's logic benches and flow are not built yet, and each of those rows stands in `signoff/pending` with its reason.
 
 ## Results
 
@@ -31,7 +31,7 @@ Figures from the schematic (no layout is extracted yet) in `signoff run signoff/
 | ENC at 10 pF (e, from .noise, stretch row) | 778 | 769 | 810 | 900 |
 | Power (mW) | | 0.40 | | 0.8 |
 
-The channel bench (`signoff sim signoff/kamfe.toml channel --corner tt`, schematic) fires four strobes at 19.5 fC and four at 6.5 fC from the sequencer in d_cosim: 4 of 4 hits with peaks of 96.7 to 98.8 mV above the baseline, 0 of 4 with peaks of 32.2 to 32.9 mV, and a latency of 0.59 us from the injection edge. The core alone (`signoff sim signoff/kamfe.toml cspa --corner tt`, schematic) has 75.9 dB of open-loop gain, 75 and 83 degrees of phase margin at 5 and 10 pF, and a pole-zero residual of 0.41 % of the peak 6 us after a 13 fC event.
+The channel bench (`signoff sim signoff/kamfe.toml channel --corner tt`, schematic) fires four strobes at 19.5 fC and four at 6.5 fC from the sequencer in d_cosim: 4 of 4 hits with peaks of 97.3 to 98.5 mV above the baseline, 0 of 4 with peaks of 32.4 to 32.8 mV, and a latency of 0.64 us from the injection edge. The baseline before each strobe is 142 to 144 mV, 6 to 8 mV below `vblr`, which stands open in `signoff/pending`; `shout` reaches 49 mV on the injector's opposite pulse. The core alone (`signoff sim signoff/kamfe.toml cspa --corner tt`, schematic) has 75.9 dB of open-loop gain, 75 and 83 degrees of phase margin at 5 and 10 pF, and a pole-zero residual of 0.41 % of the peak 6 us after a 13 fC event.
 
 ## Use
 
