@@ -21,6 +21,8 @@ xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss
 chit hit 0 20f
 
 .options method=gear reltol=1e-4
+.csparam charge={charge}
+.csparam tstep={tstep}
 
 * ENC is the integrated output noise over the peak of one electron, taken from
 * a 13 fC pulse at the same detector and leakage.
@@ -28,6 +30,8 @@ chit hit 0 20f
 set sqrnoise
 let worst = vector(2) * 0
 let volts_per_electron = vector(2) * 0
+let before = tstep - 2u
+let after = tstep + 5u
 let index = 0
 foreach detector 5p 10p
   foreach direction 1 2
@@ -40,9 +44,9 @@ foreach detector 5p 10p
     end
     reset
     tran 5n 30u
-    meas tran base avg v(shout) from=18u to=20u
-    meas tran peak max v(shout) from=20u to=25u
-    let volts_per_electron[0] = (peak - base) / (13f / 1.602177e-19)
+    meas tran base avg v(shout) from=$&before to=$&tstep
+    meas tran peak max v(shout) from=$&tstep to=$&after
+    let volts_per_electron[0] = (peak - base) / (charge / 1.602177e-19)
     noise v(shout) vcharge dec 20 100 100meg 1
     let enc = sqrt(onoise_total) / volts_per_electron[0]
     echo "enc_{$detector}_{$direction}_e = $&enc"

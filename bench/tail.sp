@@ -29,6 +29,8 @@ chit hit 0 20f
 .control
 let worst = vector(2) * 0
 let worst_at = vector(2) * 0
+let before = tstep - 2u
+let after = tstep + 5u
 let index = 0
 foreach charge 13f 66f
   foreach direction 1 2
@@ -41,9 +43,9 @@ foreach charge 13f 66f
     alterparam charge = $charge
     reset
     tran 10n 330u
-    meas tran base avg v(shout) from=18u to=20u
-    meas tran peak max v(shout) from=20u to=25u
-    meas tran peak_at max_at v(shout) from=20u to=25u
+    meas tran base avg v(shout) from=$&before to=$&tstep
+    meas tran peak max v(shout) from=$&tstep to=$&after
+    meas tran peak_at max_at v(shout) from=$&tstep to=$&after
     let from = peak_at + 6u
     let to = peak_at + 300u
     meas tran high max v(shout) from=$&from to=$&to
