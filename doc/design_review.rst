@@ -21,7 +21,7 @@ The plan was reviewed before design work. The cases below held for the plan. Eac
    * - Peaking time leaves the 0.8 to 1.2 us window at the crossings
      - serious
      - 3-bit trim on the three time-constant capacitors, one code per die nearest 1.0 us
-     - pending: ``bench/gain.sp`` prints the peaking time at 5 and 10 pF on the fixed code 3 (1.26 us at slow and 10 pF); the per-die trim search is not built yet
+     - pending: ``bench/gain.sp`` prints the peaking time at 5 and 10 pF on the fixed code 3 (1.26 us at slow and 10 pF in ``signoff run signoff/kamfe.toml``, schematic); the per-die trim search is not built yet
    * - Leakage-servo current shows as a 2 % tail 35 to 90 us after the peak
      - serious
      - N copies of the servo's output device into ``vg2``; tail record of 300 us
@@ -33,15 +33,15 @@ The plan was reviewed before design work. The cases below held for the plan. Eac
    * - Drain-induced barrier lowering of Mpz leaves a pole-zero residual
      - minor
      - L of 20 um or more for Mf and Mpz, VR2 kept low
-     - ``bench/cspa.sp`` prints the pole-zero residual into ``vg2`` (0.41 % at 6 us after 13 fC at typical); the run with the restorer and the servo frozen is not built yet
+     - ``bench/cspa.sp`` prints the pole-zero residual into ``vg2`` (0.41 % at 6 us after 13 fC in ``signoff sim signoff/kamfe.toml cspa --corner tt``, schematic); the run with the restorer and the servo frozen is not built yet
    * - ENC table left out Rf2 at ``vg2``
      - minor
      - table corrected
-     - ``bench/noise.sp``, rows enc_5pf and enc_10pf, with the largest contributions printed by ``bench/noise_contributions.py`` (Rf2 about 230 e at typical)
+     - ``bench/noise.sp``, rows enc_5pf and enc_10pf, with the largest contributions printed by ``bench/noise_contributions.py`` (Rf2 about 230 e in ``signoff sim signoff/kamfe.toml noise --corner tt``, schematic)
    * - Injector's opposite pulse takes ``shout`` 97 mV below the baseline
      - minor
      - clean recovery before the next strobe
-     - ``bench/channel.sp`` prints the minimum of ``shout`` (49 mV at typical) and the baseline before each strobe, which stays within 2 mV from strobe to strobe; it sits 6 to 8 mV below ``vblr``, listed in ``signoff/pending`` as baseline_in_channel
+     - ``bench/channel.sp`` prints the minimum of ``shout`` (49 mV in ``signoff sim signoff/kamfe.toml channel --corner tt``, schematic) and the baseline before each strobe, which stays within 2 mV from strobe to strobe; it sits 6 to 8 mV below ``vblr``, listed in ``signoff/pending`` as baseline_in_channel
    * - Start-up run with a running 10 MHz clock takes an hour a corner
      - minor
      - sequencer in reset with its clock stopped during the start-up run
