@@ -32,7 +32,7 @@ vmeter vg2_far vg2 0
 vsettle settle_far 0 pwl(0 {vdd*fast} 200u {vdd*fast} 200.01u 0)
 rsettle settle_far settle 1k
 
-xcore in out vg2 settle ibias vdd vss kamfe_core
+xcore in in in out vg2 settle ibias vdd vss kamfe_core
 
 .options method=gear reltol=1e-4 abstol=1e-15
 

@@ -3,9 +3,9 @@
 
 xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
 xinject in vinj strobe vdd vss kamfe_inject
-xcore in out vg2 settle ibias_core vdd vss kamfe_core
-xpzamp vg2 pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
-xshaper pzout shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
+xcore in in in out vg2 settle ibias_core vdd vss kamfe_core
+xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
+xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
 xblr shout vblr vhold settle ibias_blr vdd vss kamfe_blr
 xdisc shout vth hit ibias_disc vdd vss kamfe_disc
 

@@ -1,5 +1,5 @@
 * kamfe charge-sensitive preamplifier with matched MOSFET feedback
-.subckt kamfe_core in out vg2 settle ibias vdd vss
+.subckt kamfe_core in gate servo out vg2 settle ibias vdd vss
 
 * bias input, 10 uA
 * 4/4 um units of 1.25 uA
@@ -30,7 +30,9 @@ xmpcfeed cascode_p ibias vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.6
 * input device, 140 uA
 * 28 fingers of 5 um at 5 uA each, in weak inversion
 * The cascode lifts the fold node's resistance, which the input device alone held to 15 kOhm.
-xm1 drain in vss vss sg13_lv_nmos w=140u l=1u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u
+* The gate has its own pin, joined to in by the channel, so that the stability bench can
+* break the CSPA loop there. The servo's output pin is the same for its loop.
+xm1 drain gate vss vss sg13_lv_nmos w=140u l=1u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u
 xm1cascode fold cascode_n drain vss sg13_lv_nmos w=140u l=0.5u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u
 
 * folded cascode, 5 uA output branch
@@ -160,9 +162,9 @@ xmsbfeed sink_bias micro_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4
 xmsbdiode sink_bias sink_bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * servo current into in
-xmlsource in source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsource servo source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlsink sink_in steer_sink vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsinkc in sink_bias sink_in vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc servo sink_bias sink_in vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * N copies into vg2
 xmlsource1 vg2 source_gate vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -181,7 +183,9 @@ xmlsinkc4 vg2 sink_bias sink4 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2
 * wire loads
 cw_cascode_n_raw cascode_n_raw vss 1f
 cw_bias_quiet bias_quiet vss 2f
-cw_in in vss 5f
+cw_in in vss 3f
+cw_gate gate vss 1f
+cw_servo servo vss 1f
 cw_settle settle vss 2f
 cw_ibias ibias vss 2f
 cw_out out vss 5f

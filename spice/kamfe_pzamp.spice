@@ -1,7 +1,9 @@
 * kamfe real-pole amplifier
-.subckt kamfe_pzamp vg2 pzout vr2 trim2 trim1 trim0 ibias vdd vss
+.subckt kamfe_pzamp vg2 drive pzout vr2 trim2 trim1 trim0 ibias vdd vss
 
-xota vr2 vg2 pzout ibias vdd vss kamfe_ota
+* The amplifier's output has its own pin, joined to pzout by the channel, so that the
+* stability bench can break the loop there.
+xota vr2 vg2 drive ibias vdd vss kamfe_ota
 
 * feedback resistor, 475 kOhm
 * 6 % short of 0.5 us on 1 pF, which the amplifiers' 60 ns of delay makes up

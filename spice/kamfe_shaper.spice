@@ -1,7 +1,9 @@
 * kamfe shaper
-.subckt kamfe_shaper pzout shout vhold trim2 trim1 trim0 ibias vdd vss
+.subckt kamfe_shaper pzout drive shout vhold trim2 trim1 trim0 ibias vdd vss
 
-xota vhold sum shout ibias vdd vss kamfe_ota
+* The amplifier's output has its own pin, joined to shout by the channel, so that the
+* stability bench can break the loop there.
+xota vhold sum drive ibias vdd vss kamfe_ota
 
 * resistors, R1 105 kOhm, R3 481 kOhm, R2 84 kOhm
 * The DC gain is -R3/R1 = -4.6 about vhold. R2/R1 = 0.8 needs the smallest C1/C2 for two
