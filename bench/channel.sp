@@ -1,8 +1,8 @@
-* kamfe channel: the sequencer fires 4 strobes at 19.5 fC and then 4 at 6.5 fC
+* kamfe channel: the sequencer fires 4 strobes at one charge, one case a process
 .include ../spice/kamfe_pzamp.spice
 .include ../spice/kamfe_shaper.spice
 .include ../spice/kamfe_channel.spice
-.param cdet=5p drawn=5n sourced=1e-21 code=3 threshold=0.215
+.param cdet=5p drawn=5n sourced=1e-21 code=3 threshold=0.215 level=0.195
 .csparam half={vdd/2}
 
 vsupply vdd 0 {vdd}
@@ -11,18 +11,16 @@ vground vss 0 0
 .include detector.inc
 .include references.inc
 
-* tester clock, reset and two starts
+* tester clock, reset and start
 * The clock starts 1 us after the operating point, because a timestep rejected while the
 * circuit leaves its operating point reverses time in the Icarus shim and voids the run.
-* The injector level moves from 195 to 65 mV between the two runs, slowly, so
-* that its plate carries the change into the input as a small current.
 vclock clock_far 0 pulse(0 {vdd} 1.05u 5n 5n 45n 100n)
 rclock clock_far clock 50
 vreset reset_far 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 rreset reset_far reset 50
-vstart start_far 0 pwl(0 0 10u 0 10.005u {vdd} 72u {vdd} 72.005u 0 100u 0 100.005u {vdd})
+vstart start_far 0 pwl(0 0 10u 0 10.005u {vdd})
 rstart start_far start 50
-vinj_source vinj_far 0 pwl(0 0.195 75u 0.195 95u 0.065)
+vinj_source vinj_far 0 {level}
 rinj_source vinj_far vinj 1k
 cinj_decouple vinj 0 10p
 
@@ -43,15 +41,18 @@ ainputs [clock reset start hit trim2_in trim1_in trim0_in]
 
 * sequencer: count 4, period 100, width 50, window 1 to 95 cycles
 asequencer [clock_d reset_d start_d hit_d trim2_in_d trim1_in_d trim0_in_d]
-+ [strobe_d settle_d trim2_d trim1_d trim0_d hits7_d hits6_d hits5_d hits4_d hits3_d hits2_d hits1_d hits0_d done_d]
++ [strobe_d settle_d trim2_d trim1_d trim0_d hits7_d hits6_d hits5_d hits4_d hits3_d hits2_d hits1_d hits0_d done_d
++ extra7_d extra6_d extra5_d extra4_d extra3_d extra2_d extra1_d extra0_d]
 + sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/ivlng.so"
 + sim_args=["$ROOT/build/cosim/kamfe_sequencer_cosim.vvp"]
 + lib_args=["libvvp" "$ROOT/build/cosim/ivlng.vpi"]
 
 * outputs of the sequencer, each through its own driver impedance
-aoutputs [strobe_d settle_d trim2_d trim1_d trim0_d hits7_d hits6_d hits5_d hits4_d hits3_d hits2_d hits1_d hits0_d done_d]
-+ [strobe_near settle_near trim2_near trim1_near trim0_near hits7 hits6 hits5 hits4 hits3 hits2 hits1 hits0 sequence_done]
+aoutputs [strobe_d settle_d trim2_d trim1_d trim0_d hits7_d hits6_d hits5_d hits4_d hits3_d hits2_d hits1_d hits0_d done_d
++ extra7_d extra6_d extra5_d extra4_d extra3_d extra2_d extra1_d extra0_d]
++ [strobe_near settle_near trim2_near trim1_near trim0_near hits7 hits6 hits5 hits4 hits3 hits2 hits1 hits0 sequence_done
++ extra7 extra6 extra5 extra4 extra3 extra2 extra1 extra0]
 + output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 rstrobe strobe_near strobe 50
@@ -67,59 +68,38 @@ chit hit 0 20f
 .options method=gear reltol=1e-4
 .save v(strobe) v(shout) v(hit) v(settle) v(sequence_done)
 + v(hits7) v(hits6) v(hits5) v(hits4) v(hits3) v(hits2) v(hits1) v(hits0)
++ v(extra7) v(extra6) v(extra5) v(extra4) v(extra3) v(extra2) v(extra1) v(extra0)
 
 * One transient only: the Icarus simulation runs once per ngspice process.
 .control
-tran 5n 165u
+tran 5n 75u
+let read_at = 75u - 10n
 
-* hits and done at the end of each run
-* A run without four strobes and done reports -1 hits, which fails both rows.
-foreach run 1 2
-  let read_at = 75u
-  if $run = 2
-    let read_at = 165u - 10n
-  end
+* hits, extra hits and done at the end
+foreach register hits extra
   let count = 0
   let weight = 128
   foreach bit 7 6 5 4 3 2 1 0
-    meas tran level find v(hits$bit) at=$&read_at
+    meas tran level find v({$register}$bit) at=$&read_at
     if level > half
       let count = count + weight
     end
     let weight = weight / 2
   end
-  meas tran done_level find v(sequence_done) at=$&read_at
-  let done = 0
-  if done_level > half
-    let done = 1
-  end
-  let from = 10u
-  let to = 75u
-  if $run = 2
-    let from = 95u
-    let to = 165u
-  end
-  meas tran strobe_area integ v(strobe) from=$&from to=$&to
-  let strobes = floor(strobe_area / (half * 2 * 5u) + 0.5)
-  if strobes <> 4
-    let count = -1
-  end
-  if done <> 1
-    let count = -1
-  end
-  if $run = 1
-    echo "hits_19p5fc = $&count"
-    echo "strobes_19p5fc = $&strobes"
-    echo "done_19p5fc = $&done"
-  else
-    echo "hits_6p5fc = $&count"
-    echo "strobes_6p5fc = $&strobes"
-    echo "done_6p5fc = $&done"
-  end
+  echo "$register = $&count"
 end
+meas tran done_level find v(sequence_done) at=$&read_at
+let done = 0
+if done_level > half
+  let done = 1
+end
+echo "done = $&done"
+meas tran strobe_area integ v(strobe) from=10u to=$&read_at
+let strobes = floor(strobe_area / (half * 2 * 5u) + 0.5)
+echo "strobes = $&strobes"
 
 * each pulse: baseline before the strobe and peak above it
-foreach pulse 1 2 3 4 5 6 7 8
+foreach pulse 1 2 3 4
   meas tran strobe_at when v(strobe)=$&half rise=$pulse
   let before = strobe_at - 1u
   let after = strobe_at + 3u
@@ -131,14 +111,17 @@ foreach pulse 1 2 3 4 5 6 7 8
   echo "peak_{$pulse}_mv = $&peak_mv"
 end
 
-* latency of the first 19.5 fC hit
+* latency of the first hit
 meas tran first_strobe when v(strobe)=$&half rise=1
-meas tran first_hit when v(hit)=$&half rise=1 from=25u
-let latency_us = (first_hit - first_strobe) * 1e6
-echo "latency_us = $&latency_us"
+meas tran hit_level max v(hit) from=$&first_strobe to=$&read_at
+if hit_level > half
+  meas tran first_hit when v(hit)=$&half rise=1 from=$&first_strobe
+  let latency_us = (first_hit - first_strobe) * 1e6
+  echo "latency_us = $&latency_us"
+end
 
 * lowest shaper output after reset
-meas tran shout_min min v(shout) from=10u to=165u
+meas tran shout_min min v(shout) from=10u to=$&read_at
 let shout_min_mv = shout_min * 1000
 echo "shout_min_mv = $&shout_min_mv"
 .endc

@@ -1,5 +1,7 @@
 * detector capacitance
-cdetector in 0 {cdet}
+* 5 pF whatever the deck's own while a trim search runs
+.param search=0
+cdetector in 0 {cdet + search*(5p - cdet)}
 
 * leakage either way, from reverse-biased bench diodes
 * XTI and EG at zero hold the saturation current, and so the leakage, at every temperature.

@@ -4,15 +4,7 @@
 .include ../spice/kamfe_channel.spice
 .param cdet=5p drawn=1e-21 sourced=1e-21 code=3 threshold=0.215
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
-
-.include detector.inc
-.include references.inc
-.include idle.inc
-
-xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss kamfe_channel
-chit hit 0 20f
+.include channel.inc
 
 .options method=gear reltol=1e-4
 .save v(shout)

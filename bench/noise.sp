@@ -5,20 +5,10 @@
 .param cdet=5p drawn=5n sourced=1e-21 code=3 threshold=0.215
 .param charge=13f tstep=20u
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+.include channel.inc
 
-.include detector.inc
-.include references.inc
-.include idle.inc
-
-* charge from a bench capacitor, 10 ns edge through 50 Ohm; also the noise input
-ccharge in charge_plate 100f
-vcharge charge_far 0 pwl(0 0 {tstep} 0 {tstep+10n} {-charge/100f}) ac 1
-rcharge charge_far charge_plate 50
-
-xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss kamfe_channel
-chit hit 0 20f
+.include charge.inc
+.include trim_search.inc
 
 .options method=gear reltol=1e-4
 .csparam charge={charge}

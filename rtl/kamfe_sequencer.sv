@@ -1,8 +1,10 @@
 `timescale 1ns/1ps
 
 // Test sequencer for the kamfe readout channel. After a start it waits
-// FIRST_DELAY cycles, then fires count strobes and counts the discriminator
-// hits that arrive inside a window after each strobe's rising edge.
+// FIRST_DELAY cycles, then fires count strobes. A strobe counts as hit when at
+// least one discriminator hit arrives inside the window after its rising edge,
+// and further hits in the same window are counted apart as extra hits, so a
+// channel that fires twice on one pulse can never make up for a missed pulse.
 module kamfe_sequencer #(
   parameter int FIRST_DELAY = 200
 ) (
@@ -20,7 +22,8 @@ module kamfe_sequencer #(
   output logic        settle,
   output logic [2:0]  trim,
   output logic [7:0]  hits,
-  output logic        done
+  output logic        done,
+  output logic [7:0]  extra_hits
 );
 
   localparam int DELAY_BITS = $clog2(FIRST_DELAY + 1);
@@ -99,10 +102,13 @@ module kamfe_sequencer #(
     end
 
   logic in_window;
+  logic period_start;
 
   assign in_window = running_delayed[1]
                    && phase_delayed[1] >= window_open
                    && phase_delayed[1] <  window_close;
+
+  assign period_start = running_delayed[1] && phase_delayed[1] == 16'd0;
 
   // Strobe sequence
   always_ff @(posedge clock or posedge reset)
@@ -157,12 +163,42 @@ module kamfe_sequencer #(
     end
 
   // Hit count
+  // Each strobe's flag is cleared on the first cycle of its period, which the
+  // window shares when window_open is 0, so a hit on that cycle counts as the
+  // strobe's first whatever the flag still holds.
+  logic window_hit;
+  logic strobe_counted;
+  logic first_hit;
+  logic clear_counts;
+
+  assign window_hit   = hit_seen && in_window;
+  assign first_hit    = window_hit && (period_start || !strobe_counted);
+  assign clear_counts = start_rise && (state == IDLE || state == FINISHED);
+
+  always_ff @(posedge clock or posedge reset)
+    if (reset)
+      strobe_counted <= 1'b0;
+    else if (clear_counts)
+      strobe_counted <= 1'b0;
+    else if (period_start)
+      strobe_counted <= window_hit;
+    else if (window_hit)
+      strobe_counted <= 1'b1;
+
   always_ff @(posedge clock or posedge reset)
     if (reset)
       hits <= 8'd0;
-    else if (start_rise && (state == IDLE || state == FINISHED))
+    else if (clear_counts)
       hits <= 8'd0;
-    else if (hit_seen && in_window && hits != 8'hFF)
+    else if (first_hit && hits != 8'hFF)
       hits <= hits + 8'd1;
+
+  always_ff @(posedge clock or posedge reset)
+    if (reset)
+      extra_hits <= 8'd0;
+    else if (clear_counts)
+      extra_hits <= 8'd0;
+    else if (window_hit && !first_hit && extra_hits != 8'hFF)
+      extra_hits <= extra_hits + 8'd1;
 
 endmodule

@@ -13,7 +13,7 @@ module kamfe_sequencer_cosim #(
   parameter int WINDOW_CLOSE = 95
 ) (
   input  wire [6:0]  inputs,
-  output wire [13:0] outputs
+  output wire [21:0] outputs
 );
 
   // d_cosim maps the first node of each vector to its most significant bit.
@@ -27,6 +27,7 @@ module kamfe_sequencer_cosim #(
   wire [2:0] trim;
   wire [7:0] hits;
   wire       done;
+  wire [7:0] extra_hits;
 
   assign {clock, reset, start, hit, trim_in} = inputs;
 
@@ -45,9 +46,10 @@ module kamfe_sequencer_cosim #(
     .settle       (settle),
     .trim         (trim),
     .hits         (hits),
-    .done         (done)
+    .done         (done),
+    .extra_hits   (extra_hits)
   );
 
-  assign outputs = {strobe, settle, trim, hits, done};
+  assign outputs = {strobe, settle, trim, hits, done, extra_hits};
 
 endmodule

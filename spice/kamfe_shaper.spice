@@ -5,13 +5,14 @@
 * stability bench can break the loop there.
 xota vhold sum drive ibias vdd vss kamfe_ota
 
-* resistors, R1 105 kOhm, R3 481 kOhm, R2 84 kOhm
+* resistors, R1 101 kOhm, R3 465 kOhm, R2 81 kOhm
 * The DC gain is -R3/R1 = -4.6 about vhold. R2/R1 = 0.8 needs the smallest C1/C2 for two
 * real poles, so the shape does not move with the resistor ratio to first order. The
-* resistors are 6 % short of 0.5 us poles, which the amplifiers' 60 ns of delay makes up.
-xr1 pzout middle vss rppd w=0.5u l=203.4u b=0
-xr3 middle shout vss rppd w=0.5u l=936.5u b=0
-xr2 middle sum vss rppd w=0.5u l=162.6u b=0
+* resistors are 9 % short of 0.5 us poles, so that the middle trim code 3 peaks at 1.0 us at
+* typical with the amplifiers' delay.
+xr1 pzout middle vss rppd w=0.5u l=196.5u b=0
+xr3 middle shout vss rppd w=0.5u l=904.7u b=0
+xr2 middle sum vss rppd w=0.5u l=157.1u b=0
 
 * feedback capacitor C2, 1 pF nominal: fixed 0.8 pF and 57.5 fF units
 * C1 and C2 are (0.8 + 0.0575 code) of nominal, on the same code as Cf2.

@@ -19,6 +19,7 @@ module kamfe_sequencer_tb;
   logic [2:0]  trim;
   logic [7:0]  hits;
   logic        done;
+  logic [7:0]  extra_hits;
 
   int passed = 0;
   int failed = 0;
@@ -70,6 +71,9 @@ module kamfe_sequencer_tb;
     #1;
     check("settle high before any clock edge", settle === 1'b1);
     check("trim follows trim_in before any clock edge", trim === 3'b101);
+    check("every output known before any clock edge",
+          !$isunknown({strobe, settle, trim, hits, done, extra_hits}));
+    check("counts zero before any clock edge", hits === 8'd0 && extra_hits === 8'd0);
     repeat (3) @(posedge clock);
     #1;
     check("settle high in reset", settle == 1'b1);
@@ -96,7 +100,7 @@ module kamfe_sequencer_tb;
     @(posedge strobe);
     strobe_time = $realtime;
     hit_at(strobe_time, 10);                  // inside
-    hit_at(strobe_time, 30);                  // inside
+    hit_at(strobe_time, 30);                  // inside, extra
     hit_at(strobe_time + 100 * CYCLE, 2);     // before open
     hit_at(strobe_time + 200 * CYCLE, 59);    // last inside cycle
     hit_at(strobe_time + 200 * CYCLE, 70);    // after close
@@ -110,7 +114,8 @@ module kamfe_sequencer_tb;
     check("four strobes", strobe_rises == 4);
     check("strobe width 50 cycles", last_fall - last_rise == 50 * CYCLE);
     check("done after last period", done_time - first_rise == 400 * CYCLE);
-    check("hits inside window", hits == 8'd4);
+    check("one hit per strobe inside window", hits == 8'd3);
+    check("second hit of a strobe counted apart", extra_hits == 8'd1);
     repeat (20) @(negedge clock);
     check("done holds", done == 1'b1);
     check("no strobe after done", strobe_rises == 4 && strobe == 1'b0);
@@ -121,13 +126,44 @@ module kamfe_sequencer_tb;
     start = 1'b0;
     check("done cleared by start", done == 1'b0);
     check("hits cleared by start", hits == 8'd0);
+    check("extra hits cleared by start", extra_hits == 8'd0);
+
+    // Double hit then a miss
+    // The second strobe's window stays empty, so its miss must show even though
+    // the first strobe fired twice.
+    strobe_rises = 0;
+    @(posedge strobe);
+    strobe_time = $realtime;
+    hit_at(strobe_time, 20);
+    hit_at(strobe_time, 40);
+    hit_at(strobe_time + 200 * CYCLE, 20);
+    hit_at(strobe_time + 300 * CYCLE, 59);
+    wait (done === 1'b1);
+    check("four strobes again", strobe_rises == 4);
+    check("double hit does not cover a miss", hits == 8'd3);
+    check("one extra hit", extra_hits == 8'd1);
+
+    // Chatter on every strobe
+    start = 1'b1;
+    repeat (3) @(negedge clock);
+    start = 1'b0;
+    @(posedge strobe);
+    strobe_time = $realtime;
+    for (int pulse = 0; pulse < 4; pulse++) begin
+      hit_at(strobe_time + pulse * 100 * CYCLE, 5);
+      hit_at(strobe_time + pulse * 100 * CYCLE, 25);
+      hit_at(strobe_time + pulse * 100 * CYCLE, 45);
+    end
+    wait (done === 1'b1);
+    check("each strobe counted once", hits == 8'd4);
+    check("two extra hits per strobe", extra_hits == 8'd8);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
 
   initial begin
-    #(2000 * CYCLE);
+    #(3000 * CYCLE);
     failed++;
     $display("MISS timeout at %0t", $time);
     $display("%0d passed, %0d failed", passed, failed);

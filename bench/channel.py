@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Channel bench: finds the die's trim code, then runs each charge in its own ngspice process.
+
+The sequencer runs in d_cosim, and an Icarus simulation runs once per ngspice process,
+so the trim search (bench/trim.sp, without the sequencer) and each case of bench/channel.sp
+are separate runs. The code found first is fed into the sequencer's input vector.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CASES = (("19p5fc", 0.195), ("6p5fc", 0.065))
+PULSES = 4
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def set_params(text, values):
+    """The deck with each named .param given its new value; a name not found is an error."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.])({re.escape(name)}=)\S+")
+        found = False
+        for index, line in enumerate(lines):
+            if line.lower().startswith(".param") and pattern.search(line):
+                lines[index] = pattern.sub(rf"\g<1>{value}", line)
+                found = True
+        if not found:
+            raise BenchError(f"no .param {name} in the deck")
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, header, netlist, root, values):
+    """A runnable deck: the run's models and cells, the deck's own lines with absolute includes."""
+    text = deck.read_text()
+    body = text.splitlines()[1:]
+    resolved = []
+    for line in body:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {(deck.parent / match.group(1)).resolve()}"
+        resolved.append(line.replace("$ROOT", str(root)))
+    lines = [text.splitlines()[0], f".include {header}", f".include {netlist}"] + resolved
+    return set_params("\n".join(lines), values)
+
+
+def figures(log):
+    """Figures printed as 'name = number'; a run with an error line is refused."""
+    found = {}
+    for line in log.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"ngspice reported: {line.strip()}")
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure: {line.strip()}") from None
+    return found
+
+
+def require(found, names, run):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{run}: missing {', '.join(missing)}")
+    return found
+
+
+def trim_code(found):
+    code = require(found, ["trim_code"], "trim search")["trim_code"]
+    if code != int(code) or not 0 <= code <= 7:
+        raise BenchError(f"trim search: code {code} is no code of three bits")
+    return int(code)
+
+
+def case_figures(name, found, offset):
+    """The case's figures under the bench's names; hits read -1 without four strobes and done."""
+    needed = ["hits", "extra", "done", "strobes", "shout_min_mv"]
+    needed += [f"{kind}_{pulse}_mv" for pulse in range(1, PULSES + 1) for kind in ("baseline", "peak")]
+    require(found, needed, name)
+    complete = found["strobes"] == PULSES and found["done"] == 1
+    result = {
+        f"hits_{name}": found["hits"] if complete else -1,
+        f"extra_hits_{name}": found["extra"],
+        f"strobes_{name}": found["strobes"],
+        f"done_{name}": found["done"],
+    }
+    for pulse in range(1, PULSES + 1):
+        result[f"baseline_{pulse + offset}_mv"] = found[f"baseline_{pulse}_mv"]
+        result[f"peak_{pulse + offset}_mv"] = found[f"peak_{pulse}_mv"]
+    return result, complete
+
+
+def run(deck_text, folder, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"{name}: ngspice exited with {status}")
+    return figures(text)
+
+
+def main():
+    root = Path.cwd()
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"channel: {missing} not set", file=sys.stderr)
+        return 1
+    leakage = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("cdet", "drawn", "sourced")}
+    leakage = {name: value for name, value in leakage.items() if value}
+    try:
+        search = compose(root / "bench/trim.sp", header, netlist, root, leakage)
+        code = trim_code(run(search, folder, "trim"))
+        print(f"trim_code = {code}")
+        results = {}
+        complete = True
+        shout_min = []
+        for index, (name, level) in enumerate(CASES):
+            deck = compose(root / "bench/channel.sp", header, netlist, root,
+                           dict(leakage, code=code, level=level))
+            found = run(deck, folder, f"case_{name}")
+            figures_of_case, case_complete = case_figures(name, found, index * PULSES)
+            results.update(figures_of_case)
+            complete = complete and case_complete
+            shout_min.append(found["shout_min_mv"])
+            if index == 0:
+                results["latency_us"] = require(found, ["latency_us"], name)["latency_us"]
+        results["shout_min_mv"] = min(shout_min)
+    except BenchError as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:g}")
+    if not complete:
+        print("channel: a case ran without four strobes and done", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
