@@ -6,6 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 all: channel
 
 include rtl/cosim.mk
+include crossings/crossings.mk
 
 channel: cosim
 	signoff sim signoff/kamfe.toml channel --corner tt

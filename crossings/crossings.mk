@@ -1,0 +1,10 @@
+# Crossings of the corners, run once outside CI and recorded in doc/crossings.rst
+
+CROSSINGS        := slow_cold,fast_hot_low_supply,slow_passives_bcs,fast_passives_wcs
+CROSSING_BENCHES ?= inject disc cosim
+CROSSING_JOBS    ?= 2
+
+.PHONY: crossings
+
+crossings: cosim
+	signoff sim crossings/kamfe.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings
