@@ -11,9 +11,12 @@ xmpdiode bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68
 * The sources copy their diode 25 times, and with it the noise of every mirror back to the
 * bench reference. A 2 kHz corner keeps that noise, and the resistor's own, far below the
 * shaper's band.
+* Four units of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
 xrquiet bias_p bias_quiet vss rppd w=0.5u l=7692u b=0
-xcquiet1 bias_quiet vdd cap_cmim w=81.65u l=81.65u
-xcquiet2 bias_quiet vdd cap_cmim w=81.65u l=81.65u
+xcquiet1 bias_quiet vdd cap_cmim w=57.735u l=57.735u
+xcquiet2 bias_quiet vdd cap_cmim w=57.735u l=57.735u
+xcquiet3 bias_quiet vdd cap_cmim w=57.735u l=57.735u
+xcquiet4 bias_quiet vdd cap_cmim w=57.735u l=57.735u
 
 * cascode biases
 * long diodes at 1.25 uA leave 0.15 to 0.3 V across the current sources below the cascodes
@@ -123,8 +126,13 @@ xcholdup servo_hold vdd cap_cmim w=20.4u l=20.4u
 * slow mode would take a millisecond to recover it.
 * The switches are of minimum size, because a gate at the supply leaks about 40 pA/um2
 * into the channel, and 10 um2 would pass as much as the integrator's own current.
-xmftail fast_source nano_p vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfswitch fast_source settle fast_tail vss sg13_lv_nmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The tail switch is a PMOS on the inverted settle: an NMOS there had only 0.4 V of
+* gate drive at slow, and the starved fast mode left the input 47 mV short at release.
+* Two tail units finish the slew within the reset time at slow.
+xmftail fast_source nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfswitch fast_source settle_n fast_tail vdd sg13_lv_pmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsettlen settle_n settle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsettlep settle_n settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmfout fast_mirror out fast_tail vdd sg13_lv_pmos w=1u l=10u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfref servo_hold replica fast_tail vdd sg13_lv_pmos w=1u l=10u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfdiode fast_mirror fast_mirror vss vss sg13_lv_nmos w=0.5u l=80u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -179,49 +187,4 @@ xmlsinkc1 vg2 sink_bias sink1 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2
 xmlsinkc2 vg2 sink_bias sink2 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlsinkc3 vg2 sink_bias sink3 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlsinkc4 vg2 sink_bias sink4 vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads
-cw_cascode_n_raw cascode_n_raw vss 1f
-cw_bias_quiet bias_quiet vss 2f
-cw_in in vss 3f
-cw_gate gate vss 1f
-cw_servo servo vss 1f
-cw_settle settle vss 2f
-cw_ibias ibias vss 2f
-cw_out out vss 5f
-cw_vg2 vg2 vss 5f
-cw_vgf vgf vss 3f
-cw_fold fold vss 3f
-cw_drain drain vss 2f
-cw_high high vss 2f
-cw_sink sink vss 1f
-cw_replica replica vss 2f
-cw_replica_fold replica_fold vss 1f
-cw_replica_drain replica_drain vss 0.5f
-cw_f0_drain f0_drain vss 1f
-cw_bias_p bias_p vss 3f
-cw_cascode_n cascode_n vss 1f
-cw_cascode_p cascode_p vss 1f
-cw_micro_p micro_p vss 1f
-cw_nano_n nano_n vss 2f
-cw_nano_p nano_p vss 3f
-cw_servo_tail servo_tail vss 1f
-cw_servo_mirror servo_mirror vss 1f
-cw_fast_source fast_source vss 0.5f
-cw_fast_tail fast_tail vss 1f
-cw_fast_mirror fast_mirror vss 0.5f
-cw_fast_sink fast_sink vss 0.5f
-cw_servo_hold servo_hold vss 1f
-cw_steer_ref steer_ref vss 0.5f
-cw_steer_tail steer_tail vss 1f
-cw_steer_offset steer_offset vss 1f
-cw_steer_sink steer_sink vss 2f
-cw_steer_source steer_source vss 1f
-cw_source_gate source_gate vss 2f
-cw_sink_bias sink_bias vss 2f
-cw_sink_in sink_in vss 0.5f
-cw_sink1 sink1 vss 0.5f
-cw_sink2 sink2 vss 0.5f
-cw_sink3 sink3 vss 0.5f
-cw_sink4 sink4 vss 0.5f
 .ends kamfe_core
