@@ -3,7 +3,9 @@
 .include ../spice/kamfe_shaper.spice
 .include ../spice/kamfe_channel.spice
 .param cdet=5p drawn=5n sourced=1e-21 code=3 threshold=0.215 level=0.195
+.param release=60u
 .csparam half={vdd/2}
+.csparam release={release}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -12,13 +14,16 @@ vground vss 0 0
 .include references.inc
 
 * tester clock, reset and start
-* The clock starts 1 us after the operating point, because a timestep rejected while the
-* circuit leaves its operating point reverses time in the Icarus shim and voids the run.
-vclock clock_far 0 pulse(0 {vdd} 1.05u 5n 5n 45n 100n)
+* The operating point sees settle low, because d_cosim drives its outputs only once the
+* transient starts, so the fast modes switch on just after it. Reset is held for 60 us,
+* about eight of the restorer's fast time constants, before the baseline counts; with
+* 5 us the restorer was left 7 mV short at release. The clock stays stopped through reset
+* and starts 0.5 us before the release.
+vclock clock_far 0 pulse(0 {vdd} {release-450n} 5n 5n 45n 100n)
 rclock clock_far clock 50
-vreset reset_far 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
+vreset reset_far 0 pwl(0 {vdd} {release} {vdd} {release+5n} 0)
 rreset reset_far reset 50
-vstart start_far 0 pwl(0 0 10u 0 10.005u {vdd})
+vstart start_far 0 pwl(0 0 {release+5u} 0 {release+5.005u} {vdd})
 rstart start_far start 50
 vinj_source vinj_far 0 {level}
 rinj_source vinj_far vinj 1k
@@ -72,8 +77,10 @@ chit hit 0 20f
 
 * One transient only: the Icarus simulation runs once per ngspice process.
 .control
-tran 5n 75u
-let read_at = 75u - 10n
+let record = release + 70u
+tran 5n $&record
+let read_at = record - 10n
+let started = release + 5u
 
 * hits, extra hits and done at the end
 foreach register hits extra
@@ -94,7 +101,7 @@ if done_level > half
   let done = 1
 end
 echo "done = $&done"
-meas tran strobe_area integ v(strobe) from=10u to=$&read_at
+meas tran strobe_area integ v(strobe) from=$&started to=$&read_at
 let strobes = floor(strobe_area / (half * 2 * 5u) + 0.5)
 echo "strobes = $&strobes"
 
@@ -121,7 +128,7 @@ if hit_level > half
 end
 
 * lowest shaper output after reset
-meas tran shout_min min v(shout) from=10u to=$&read_at
+meas tran shout_min min v(shout) from=$&started to=$&read_at
 let shout_min_mv = shout_min * 1000
 echo "shout_min_mv = $&shout_min_mv"
 .endc
