@@ -22,6 +22,8 @@ Core
 - **Step 6 % above Q/Cf.** Mf has -31 fF of source-drain transcapacitance, so Cf is effectively 474 fF. The charge into ``vg2`` stays at N Q. Mf's 86 fF of gate-drain capacitance kicked VGF by 4.5 mV at 13 fC, so VGF is buffered by a follower.
 - **Pole-zero residual of 0.39 % at 6 us after a 13 fC peak.** It comes from the 0.155 V across each Mpz unit (drain-induced barrier lowering): 0.02 % with ``vg2`` held at 0.31 V, 0.44 % at 0.45 V. L = 120 um did not help. Narrower Mpz units would cancel it at one corner only and break the identical-unit rule, so the residual stands in the tail budget.
 - **ENC of 1130 e at 5 pF in the first channel run.** The input device's 25 PMOS sources copied the noise of every mirror back to the bench reference (the core's own diode gave 460 e, the bias block 270 to 290 e each), and the input cascode's gate noise gave 200 e. The source gates now sit behind 4 MOhm and 20 pF (2 kHz) and the cascode gate behind 1 MOhm and 5 pF. ENC fell to 717 e (``signoff sim signoff/kamfe.toml noise --corner tt``).
+- **Fast mode of the servo starved at slow.** Its tail switch was an NMOS in the tail of a PMOS pair, with about 0.4 V of gate drive at slow, so the input was still 47 mV short of its level when reset was released 0.5 ms after the supply ramp and the copies into ``vg2`` then moved the baseline by 30.7 mV (``signoff sim signoff/kamfe.toml startup --corner slow``). The switch is a PMOS on the inverted ``settle`` with two tail units: 3.5 mV at slow, 54 to 59 degrees of servo margin in fast mode (``bench/stability.sp``).
+- **MIM device too large to draw.** The source-gate filter's two 10 pF capacitors exceeded the kit's largest MIM device (5625 um2, MIM.g); they are four of 5 pF now.
 - **Bench charge 6 % low.** ngspice's default largest step under-resolved the 66 fC edge; ``bench/cspa.sp`` sets a 0.1 us largest step.
 
 Pole-zero amplifier and shaper
@@ -29,6 +31,7 @@ Pole-zero amplifier and shaper
 
 - **An offset loop at ``vg2`` that was not needed.** The core puts N times the detector leakage into ``vg2``, up to 20 nA, and the first brief for the amplifier took that for volts on Rf2. It is 10 mV (20 nA on 500 kOhm), as the plan says, and the restorer removes it. A gm-C loop with 5 MOhm into ``vg2`` had been built and added about 95 e of noise; it was removed and ``kamfe_pzamp`` lost its ``settle`` port.
 - **Open trim plates below ground.** A floating open unit followed ``pzout`` to -0.09 V on large pulses and its switch passed charge. Open units are now tied to ``vss`` through the inverted trim bit, and the shaper's C1 switches sit on the ``middle`` side.
+- **Peaking time 1.034 us at code 3 in the whole channel.** The core adds delay that the amplifiers' own bench does not see, and the corners then needed codes beyond the range at slow. Every time-constant resistor was cut by 3.4 % more, so code 3 peaks at 1.00 us at typical, and the trim search picks code 0 at slow and 7 at fast, each within 0.005 us of 1.0 us (``signoff sim signoff/kamfe.toml gain --corner slow`` and ``--corner fast``).
 - **Peaking time 1.09 us at code 3.** The amplifiers added 115 ns. The Miller capacitor went from 2 to 1 pF (about 60 ns of delay) and every time-constant resistor was cut by 6 %, so codes 3 and 4 give 0.975 and 1.028 us (``bench/amplifiers_trim.sp``).
 
 Baseline restorer and bias
@@ -47,14 +50,13 @@ Benches
 - **``vector(2)`` is not zero.** It holds 0 and 1, and the tail deck reported 1 % as its 66 fC tail. The worst-case vectors start from ``vector(2) * 0``.
 - **Wrong per-device noise totals.** ngspice reports a device total for the kit's OSDI devices that is not the sum of its sources (5.8 V2 against 8 nV2). ``bench/noise_contributions.py`` sums each device's sources instead.
 - **No operating point at slow.** The whole channel failed to converge at slow in the leakage and channel benches, and in one mismatch sample of thirty at typical. ``itl1=500 itl2=500`` and ``rshunt=1e13`` (0.1 pA at 1 V from each node) in the configuration's ``[spice]`` options let every run converge.
+- **Loops closed inside the cells.** The CSPA, servo, real-pole amplifier and shaper loops all closed inside one subcircuit, so no bench could open them for double injection. The input device's gate, the servo's output and the two amplifiers' outputs now have pins of their own that the channel top joins.
+- **Baseline 6 to 8 mV below ``vblr`` in the channel run.** d_cosim drives its outputs only once the transient starts, so the operating point had ``settle`` low and the fast modes switched on just after it; 5 us of reset was too short for the restorer's fast mode (7 us time constant) to settle, and the slow mode then held the error. The channel bench now holds reset for 60 us with the clock stopped: 149.2 mV before the first strobe (``signoff sim signoff/kamfe.toml channel --corner tt``).
 - **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.
 
 Sequencer
 ---------
 
+- **A double hit could make up for a missed pulse.** The count added one for every hit in a window. Each strobe now counts once, at its first hit, and further hits in the window go to ``extra_hits``; the directed test has a strobe with two hits and one with none (3 of 4, one extra).
+- **Two drivers on the trim nodes of the d_cosim deck.** ``bench/cosim.sp`` wired the sequencer's trim outputs to the digital nodes of its trim inputs. The outputs have nodes of their own now.
 - **Baseline 16 mV low through the channel run.** The sequencer set ``settle`` and loaded ``trim`` only on a clock edge, and ngspice found the operating point before the first one. The servo's fast mode then switched on 1 us into the run, kicked ``out`` 54 mV above ``in``, and the normal mode, released 4 us later, took hundreds of microseconds to bring it back, so the baseline read 134 mV before the later 19.5 fC strobes. ``settle`` and ``trim`` now follow reset without a clock edge (the held code loads on the edge on which ``settle`` falls), ``out`` stays within 3 mV of ``in`` through reset, and the directed test checks both outputs before the first clock edge.
-
-Open
-----
-
-- **Baseline 6 to 8 mV below ``vblr`` in the channel run.** At typical (``signoff sim signoff/kamfe.toml channel --corner tt``) the baseline is 142 to 144 mV before each strobe, against 150 mV in the restorer's own bench. ``pzout`` sits 10 mV below VR2 with 5 nA drawn, as it should, so the restorer's hold node is about 1.5 mV short of its balance 25 us after release. The cause is not found yet. ``out`` also moves 10 mV down over the four 19.5 fC strobes as the servo integrates the unequal lobes of each pulse pair, but its copies keep ``pzout`` within 0.1 mV.
