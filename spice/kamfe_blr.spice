@@ -106,10 +106,13 @@ xmspilldown spill_down spill_down vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.3
 xminvn settle_n settle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xminvp settle_n settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* hold capacitor, 15 pF as three 5 pF plates
+* hold capacitor, 15.75 pF as three 5 pF plates and one of 0.75 pF
+* The last 5 % keeps the time constant above 400 us with the passives at bcs and the
+* transistors cold, where gm is highest and the plates smallest.
 xchold1 vhold vss cap_cmim w=57.68u l=57.68u
 xchold2 vhold vss cap_cmim w=57.68u l=57.68u
 xchold3 vhold vss cap_cmim w=57.68u l=57.68u
+xchold4 vhold vss cap_cmim w=22.36u l=22.36u
 
 * wire loads
 cw_reference reference vss 2f
