@@ -24,6 +24,7 @@ Core
 - **ENC of 1130 e at 5 pF in the first channel run.** The input device's 25 PMOS sources copied the noise of every mirror back to the bench reference (the core's own diode gave 460 e, the bias block 270 to 290 e each), and the input cascode's gate noise gave 200 e. The source gates now sit behind 4 MOhm and 20 pF (2 kHz) and the cascode gate behind 1 MOhm and 5 pF. ENC fell to 717 e (``signoff sim signoff/kamfe.toml noise --corner tt``).
 - **Fast mode of the servo starved at slow.** Its tail switch was an NMOS in the tail of a PMOS pair, with about 0.4 V of gate drive at slow, so the input was still 47 mV short of its level when reset was released 0.5 ms after the supply ramp and the copies into ``vg2`` then moved the baseline by 30.7 mV (``signoff sim signoff/kamfe.toml startup --corner slow``). The switch is a PMOS on the inverted ``settle`` with two tail units: 3.5 mV at slow, 54 to 59 degrees of servo margin in fast mode (``bench/stability.sp``).
 - **MIM device too large to draw.** The source-gate filter's two 10 pF capacitors exceeded the kit's largest MIM device (5625 um2, MIM.g); they are four of 5 pF now.
+- **Servo margin lost to the drawn tracks.** In the first drawn core each of the servo's nanoampere nodes carried 250 to 500 fF of track, which took 7 to 9 degrees from its margin, and the tracks beside ``high`` and ``vg2`` coupled 90 fF into them. The servo's two rows now face one channel with those nodes at its short end, and grounded Metal3 runs between neighbouring tracks (figures from runs on drafts of the extracted core that were not kept).
 - **Bench charge 6 % low.** ngspice's default largest step under-resolved the 66 fC edge; ``bench/cspa.sp`` sets a 0.1 us largest step.
 
 Pole-zero amplifier and shaper
@@ -40,6 +41,8 @@ Baseline restorer and bias
 - **7 mV of baseline error after reset.** The sourcing path of the first restorer had one more mirror node than its sinking path, and that node recharged through 0.5 nA when ``settle`` fell: +20 fC on ``vhold``, +7.4 mV at ``shout``, decaying over 500 us. The fast mode now uses separate switched copies, so no mirror node changes state with ``settle`` (-1.7 fC).
 - **No start from an empty hold node.** The first restorer's output cascodes were gated by ``vhold``, so at ``vhold`` = 0 both outputs were off. The output stacks no longer depend on ``vhold``.
 - **Switching diode units dumped charge.** Changing the division at the last stage put 70 to 80 fC of channel charge on ``vhold`` (-25 mV at ``shout``). Fixed by the separate fast-mode copies above.
+- **Restorer too fast at bcs and 0 C.** With the passives at bcs the hold capacitor is 10 % small while the OTA's weak-inversion gm is highest when cold, and the time constant fell to 395.5 us against 400 (``make crossings``, slow_passives_bcs). The hold capacitor is 5 % larger, 15.75 pF: 415 us there (``signoff sim crossings/kamfe.toml restorer --corner slow_passives_bcs``) and 494 us at typical.
+- **VR2 filter capacitor too large to draw.** Its two 10 pF plates exceeded the kit's largest MIM device (5625 um2, MIM.g), as the core's did; they are four of 5 pF now.
 - **Every bias output 8 % high.** The bias block's NMOS mirror had the drain effect above. It is cascoded now, leaving +1 %.
 - **VR2 gave 190 e of ENC.** Its 400 kOhm and 10 pF filter put the corner at 40 kHz, inside the reach of the pole-zero amplifier's noise gain. It is 2 MOhm and 20 pF now (4 kHz).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work. The cases below held for the plan. Each names the fix and the run that covers it, or says that the run is not built yet.
+The plan was reviewed before design work. The cases below held for the plan. Each names the fix and the run that covers it, or says that the run is not built yet. Figures of these runs are in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -17,11 +17,11 @@ The plan was reviewed before design work. The cases below held for the plan. Eac
    * - Baseline restorer slews ``vhold`` for 7 to 10 ms after power-up
      - blocking
      - fast mode of the restorer and the leakage servo while ``settle`` is high; the sequencer drives ``settle`` during reset
-     - pending: ``bench/startup.sp`` not built
+     - ``bench/startup.sp``, row startup at every corner, and own rows startup_baseline_error and startup_baseline_error_reversed (see finding 10 below)
    * - Peaking time leaves the 0.8 to 1.2 us window at the crossings
      - serious
      - 3-bit trim on the three time-constant capacitors, one code per die nearest 1.0 us
-     - pending: ``bench/gain.sp`` prints the peaking time at 5 and 10 pF on the fixed code 3 (1.26 us at slow and 10 pF in ``signoff run signoff/kamfe.toml``, schematic); the per-die trim search is not built yet
+     - ``bench/trim_search.inc`` picks the die's code in every deck that depends on the pulse shape and prints it; row peaking_time at every corner in ``bench/gain.sp``; the crossings in ``doc/crossings.rst``
    * - Leakage-servo current shows as a 2 % tail 35 to 90 us after the peak
      - serious
      - N copies of the servo's output device into ``vg2``; tail record of 300 us
@@ -29,11 +29,11 @@ The plan was reviewed before design work. The cases below held for the plan. Eac
    * - CSPA open-loop gain of 45 to 50 dB loses 7 to 13 % of the gain at slow and 10 pF
      - serious
      - 66 dB or more through a high node and a source follower into ``out``
-     - ``bench/cspa.sp``, own row cspa_open_loop_gain at every corner, and ``bench/gain.sp``, which prints the open-loop gain inside the channel; ``bench/stability.sp`` is not built yet
+     - ``bench/cspa.sp``, own row cspa_open_loop_gain at every corner; ``bench/stability.sp`` prints the CSPA's open-loop gain from the double injection in the channel
    * - Drain-induced barrier lowering of Mpz leaves a pole-zero residual
      - minor
      - L of 20 um or more for Mf and Mpz, VR2 kept low
-     - ``bench/cspa.sp`` prints the pole-zero residual into ``vg2`` (0.41 % at 6 us after 13 fC in ``signoff sim signoff/kamfe.toml cspa --corner tt``, schematic); the run with the restorer and the servo frozen is not built yet
+     - ``bench/cspa.sp`` prints the pole-zero residual into ``vg2`` after 13 and 66 fC; rows tail_13fc and tail_66fc; the run with the restorer and the servo frozen is not built
    * - ENC table left out Rf2 at ``vg2``
      - minor
      - table corrected
@@ -41,23 +41,52 @@ The plan was reviewed before design work. The cases below held for the plan. Eac
    * - Injector's opposite pulse takes ``shout`` 97 mV below the baseline
      - minor
      - clean recovery before the next strobe
-     - ``bench/channel.sp`` prints the minimum of ``shout`` (49 mV in ``signoff sim signoff/kamfe.toml channel --corner tt``, schematic) and the baseline before each strobe, which stays within 2 mV from strobe to strobe; it sits 6 to 8 mV below ``vblr``, listed in ``signoff/pending`` as baseline_in_channel
+     - the channel bench prints the minimum of ``shout`` and the baseline before each strobe; with reset held 60 us the baseline sits within 1 mV of ``vblr`` (design notes, Benches)
    * - Start-up run with a running 10 MHz clock takes an hour a corner
      - minor
      - sequencer in reset with its clock stopped during the start-up run
-     - pending: ``bench/startup.sp`` not built
-   * - Start-up bench never releases ``settle``, so the 0.5 ms reset is untested and ``vhold`` can still be 45 mV low at release
-     - serious
-     - release reset 0.5 ms after the ramp and require the baseline within 5 mV from 20 us later with ``settle`` low
-     - pending: ``bench/startup.sp`` not built (row startup)
-   * - Pole-zero pair never simulated with mismatch, so a 1 % tail from unit mismatch goes unseen
-     - serious
-     - fixed-seed mismatch run of the 13 fC tail held to 2 % at mean plus 3 sigma; minimum gate area on Mf and Mpz
-     - own row tail_13fc_mismatch: ``bench/tail.sp`` with 10 fixed-seed samples at typical, mean plus 3 sigma; Mf and each Mpz unit have 120 um2 of gate
-   * - Tail, noise and hits run with one leakage polarity only, so missing sinking copies go unseen
-     - serious
-     - tail and noise with 5 nA each way, worse figure reported; channel run once with reversed leakage
-     - ``bench/tail.sp`` and ``bench/noise.sp`` run both directions and report the worse; own rows hits_reversed_leakage and misses_reversed_leakage run the channel with the leakage sourced into the input
+     - ``bench/startup.sp`` stops the clock in reset and again a few cycles after ``settle`` falls
+Second review
+-------------
+
+A second review of the plan and the first landing found ten more cases, numbered 10 to 19 as in the review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - 10, start-up bench never releases reset
+     - fast modes of the restorer and the servo sized to finish within 0.5 ms at slow; the bench releases reset 0.5 ms after the ramp
+     - ``bench/startup.sp``: row startup and own rows startup_baseline_error and startup_baseline_error_reversed (at most 5 mV, 20 us after the release with ``settle`` low) at every corner
+   * - 11, pole-zero pair never simulated with mismatch
+     - Mf and each Mpz unit 2/60 um (120 um2 of gate)
+     - own row tail_13fc_mismatch: ``bench/tail.sp`` with 10 fixed-seed samples at typical, mean plus 3 sigma at most 2 %; row offset_sigma with 30 samples
+   * - 12, one leakage polarity in tail, noise and hits
+     - tail and noise with 5 nA each way, the worse reported with the worst point's time; channel once with the leakage reversed
+     - rows tail_13fc, tail_66fc, enc_5pf, enc_10pf; own rows hits_reversed_leakage and misses_reversed_leakage
+   * - 13, trim unknown through reset
+     - every sequencer output follows reset without a clock edge
+     - ``tests/rtl`` directed test with reset asserted and the clock stopped; ``bench/startup.sp`` with the clock stopped in reset; the Icarus reset test (row reset_unknown) is not built
+   * - 14, hits counted per edge
+     - each strobe counts once, at its first hit in the window; further hits go to ``extra_hits``
+     - ``tests/rtl`` directed test (3 of 4 and one extra hit); own row cosim_extra_hits in ``bench/cosim.sp``; the self-checking bench (rows logic_failures and logic_checks) is not built
+   * - 15, the sequencer runs once per ngspice process
+     - the channel bench is a command: one run finds the code, each case runs in its own process with the code in the input vector
+     - ``bench/channel.py``, rows hits, misses, hits_typical, misses_typical, latency and the reversed-leakage rows at every corner; its tests in ``tests/bench/test_channel.py``
+   * - 16, start-up run with the clock left running
+     - clock stopped in reset and again a few cycles after ``settle`` falls; one case a run
+     - ``bench/startup.sp``; the CI wall time is recorded in each closing note
+   * - 17, trim raises the gain at slow
+     - gain centred at 4.9 mV/fC at typical, VR2 at 0.45 V, threshold from the typical gain
+     - row gain at every corner on the die's code, which ``bench/gain.sp`` prints; the swing bench of the crossings (``crossings/swing.sp``)
+   * - 18, fast-mode loops never checked for stability
+     - servo fast mode about 5 times its normal transconductance; both loops measured in both modes
+     - ``bench/stability.sp``, rows pm_blr and pm_leak (worse of ``settle`` high and low), and own rows servo_margin_fast, servo_margin_normal and servo_margin_normal_low_supply in ``bench/cspa.sp``
+   * - 19, common-centroid arrangement invisible to every check
+     - Mf and Cf in the middle of their arrays with dummies at the ends
+     - ``layout/centroid.py`` in ``make test`` with its tests in ``tests/layout``; the layout fault ``tests/faults/layout_mpz_source.patch`` (caught by LVS)
 
 Found while designing
 ---------------------

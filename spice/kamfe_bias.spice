@@ -28,8 +28,11 @@ xrvr2 vr2_raw vss vss rppd w=0.5u l=175.6u b=0
 * reaches the output with the pole-zero amplifier's noise gain of three. At 40 kHz it
 * still gave 190 e of the ENC.
 xrfilter vr2_raw vr2 vss rppd w=0.5u l=3846u b=0
-xcfilter1 vr2 vss cap_cmim w=81.65u l=81.65u
-xcfilter2 vr2 vss cap_cmim w=81.65u l=81.65u
+* Four units of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+xcfilter1 vr2 vss cap_cmim w=57.735u l=57.735u
+xcfilter2 vr2 vss cap_cmim w=57.735u l=57.735u
+xcfilter3 vr2 vss cap_cmim w=57.735u l=57.735u
+xcfilter4 vr2 vss cap_cmim w=57.735u l=57.735u
 
 * wire loads
 cw_pgate pgate vss 5f
