@@ -16,32 +16,53 @@
 
 * Each charge runs with 5 nA drawn from the input (direction 1) and then
 * sourced into it (direction 2), and the worse of the two is reported.
+* The tail is read against a run of the same direction with no charge, because ngspice's
+* operating point can leave the servo 0.2 to 0.3 mV from its balance, and the restorer then
+* moves the baseline by about 1 mV over the record. A tighter abstol finds the dead state.
+* A largest step of 100 ns: the default, the print step of 10 ns, made each run four times
+* longer and moved no figure by more than 0.003 % of the peak.
 .control
 let worst = vector(2) * 0
 let worst_at = vector(2) * 0
+let drift = vector(2) * 0
 let before = tstep - 2u
 let after = tstep + 5u
-let index = 0
-foreach charge 13f 66f
-  foreach direction 1 2
-    alterparam drawn = 5n
-    alterparam sourced = 1e-21
-    if $direction = 2
-      alterparam drawn = 1e-21
-      alterparam sourced = 5n
-    end
+foreach direction 1 2
+  alterparam drawn = 5n
+  alterparam sourced = 1e-21
+  if $direction = 2
+    alterparam drawn = 1e-21
+    alterparam sourced = 5n
+  end
+  alterparam charge = 1e-21
+  reset
+  tran 10n 330u 0 100n
+  linearize v(shout)
+  set reference = $curplot
+  let record_end = tstep + 301u
+  meas tran reference_start find v(shout) at=$&tstep
+  meas tran reference_end find v(shout) at=$&record_end
+  let moved = abs(reference_end - reference_start) * 1000
+  if moved > drift[0]
+    let drift[0] = moved
+  end
+  setplot const
+  let index = 0
+  foreach charge 13f 66f
     alterparam charge = $charge
     reset
-    tran 10n 330u
-    meas tran base avg v(shout) from=$&before to=$&tstep
-    meas tran peak max v(shout) from=$&tstep to=$&after
-    meas tran peak_at max_at v(shout) from=$&tstep to=$&after
+    tran 10n 330u 0 100n
+    linearize v(shout)
+    let response = v(shout) - {$reference}.v(shout)
+    meas tran base avg response from=$&before to=$&tstep
+    meas tran peak max response from=$&tstep to=$&after
+    meas tran peak_at max_at response from=$&tstep to=$&after
     let from = peak_at + 6u
     let to = peak_at + 300u
-    meas tran high max v(shout) from=$&from to=$&to
-    meas tran high_at max_at v(shout) from=$&from to=$&to
-    meas tran low min v(shout) from=$&from to=$&to
-    meas tran low_at min_at v(shout) from=$&from to=$&to
+    meas tran high max response from=$&from to=$&to
+    meas tran high_at max_at response from=$&from to=$&to
+    meas tran low min response from=$&from to=$&to
+    meas tran low_at min_at response from=$&from to=$&to
     let amplitude = peak - base
     let above = (high - base) / amplitude * 100
     let below = (base - low) / amplitude * 100
@@ -56,17 +77,20 @@ foreach charge 13f 66f
       let worst[index] = excursion
       let worst_at[index] = (excursion_at - peak_at) * 1e6
     end
-    destroy all
+    setplot const
+    let index = index + 1
   end
-  let index = index + 1
+  destroy all
 end
 let tail_13 = worst[0]
 let tail_66 = worst[1]
 let at_13 = worst_at[0]
 let at_66 = worst_at[1]
+let baseline_drift = drift[0]
 echo "tail_13fc_pct = $&tail_13"
 echo "tail_13fc_worst_after_peak_us = $&at_13"
 echo "tail_66fc_pct = $&tail_66"
 echo "tail_66fc_worst_after_peak_us = $&at_66"
+echo "reference_drift_mv = $&baseline_drift"
 .endc
 .end

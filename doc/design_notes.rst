@@ -55,6 +55,7 @@ Benches
 - **No operating point at slow.** The whole channel failed to converge at slow in the leakage and channel benches, and in one mismatch sample of thirty at typical. ``itl1=500 itl2=500`` and ``rshunt=1e13`` (0.1 pA at 1 V from each node) in the configuration's ``[spice]`` options let every run converge.
 - **Loops closed inside the cells.** The CSPA, servo, real-pole amplifier and shaper loops all closed inside one subcircuit, so no bench could open them for double injection. The input device's gate, the servo's output and the two amplifiers' outputs now have pins of their own that the channel top joins.
 - **Baseline 6 to 8 mV below ``vblr`` in the channel run.** d_cosim drives its outputs only once the transient starts, so the operating point had ``settle`` low and the fast modes switched on just after it; 5 us of reset was too short for the restorer's fast mode (7 us time constant) to settle, and the slow mode then held the error. The channel bench now holds reset for 60 us with the clock stopped: 149.2 mV before the first strobe (``signoff sim signoff/kamfe.toml channel --corner tt``).
+- **Tail of 1.5 % at slow that was no tail.** On the extracted core the 13 fC tail at slow read 1.51 %, worst at the end of the record, with the leakage drawn (``signoff sim signoff/kamfe.toml tail --corner tt,slow,fast --samples 0``). A run with no charge drifted as far: the operating point had left ``in`` and ``out`` 0.19 and 0.31 mV from where a 3 ms transient settled, and the restorer moved the baseline by 1 mV over the record. Which direction drifts changed from one netlist to the next; with ``abstol`` of 1e-14 or less the operating point fell into the dead state. The tail bench now reads each charge against a run of the same direction with no charge, and prints that run's drift: 0.35 % both ways at slow. Its largest step is 100 ns, because the default of the 10 ns print step made a run take 23 minutes at typical on the extracted core, against 5 with figures within 0.003 %.
 - **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.
 
 Sequencer
