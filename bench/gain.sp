@@ -16,7 +16,7 @@
 .csparam charge={charge}
 
 .control
-tran 5n 30u
+tran 5n 30u 0 20n
 
 * pulse
 let before = tstep - 2u

@@ -33,7 +33,7 @@ foreach detector 5p 10p
       alterparam sourced = 5n
     end
     reset
-    tran 5n 30u
+    tran 5n 30u 0 20n
     meas tran base avg v(shout) from=$&before to=$&tstep
     meas tran peak max v(shout) from=$&tstep to=$&after
     let volts_per_electron[0] = (peak - base) / (charge / 1.602177e-19)

@@ -63,6 +63,9 @@ cw_ibias_shaper ibias_shaper vss 3f
 cw_ibias_blr ibias_blr vss 3f
 cw_ibias_disc ibias_disc vss 3f
 
+* operating-point guess, away from the dead state with every loop at ground
+.nodeset v(in)=0.3 v(out)=0.3 v(vg2)=0.45 v(pzout)=0.45 v(shout)=0.15 v(vhold)=0.4
+
 .options method=gear reltol=1e-4
 
 .control

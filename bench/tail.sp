@@ -3,8 +3,9 @@
 .include ../spice/kamfe_shaper.spice
 .include ../spice/kamfe_channel.spice
 .param cdet=5p drawn=5n sourced=1e-21 code=3 threshold=0.215
-.param charge=13f tstep=20u
+.param charge=13f tstep=20u only_13fc=0
 .csparam tstep={tstep}
+.csparam only_13fc={only_13fc}
 
 .include channel.inc
 
@@ -21,7 +22,12 @@
 * moves the baseline by about 1 mV over the record. A tighter abstol finds the dead state.
 * A largest step of 100 ns: the default, the print step of 10 ns, made each run four times
 * longer and moved no figure by more than 0.003 % of the peak.
+* The mismatch row reads the 13 fC tail alone, so its samples skip 66 fC.
 .control
+set charges = ( 13f 66f )
+if only_13fc = 1
+  set charges = ( 13f )
+end
 let worst = vector(2) * 0
 let worst_at = vector(2) * 0
 let drift = vector(2) * 0
@@ -48,7 +54,7 @@ foreach direction 1 2
   end
   setplot const
   let index = 0
-  foreach charge 13f 66f
+  foreach charge $charges
     alterparam charge = $charge
     reset
     tran 10n 330u 0 100n
@@ -89,8 +95,10 @@ let at_66 = worst_at[1]
 let baseline_drift = drift[0]
 echo "tail_13fc_pct = $&tail_13"
 echo "tail_13fc_worst_after_peak_us = $&at_13"
-echo "tail_66fc_pct = $&tail_66"
-echo "tail_66fc_worst_after_peak_us = $&at_66"
+if only_13fc = 0
+  echo "tail_66fc_pct = $&tail_66"
+  echo "tail_66fc_worst_after_peak_us = $&at_66"
+end
 echo "reference_drift_mv = $&baseline_drift"
 .endc
 .end

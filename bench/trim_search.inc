@@ -17,7 +17,7 @@ while search_state[4] > 0
   reset
   let search_end = tstep + search_window + 1u
   let search_after = tstep + search_window
-  tran 5n $&search_end
+  tran 5n $&search_end 0 20n
   meas tran search_peak_at max_at v(shout) from=$&tstep to=$&search_after
   let search_peak_us = (search_peak_at - tstep - 5n) * 1e6
   echo "search: code $&search_code peaks at $&search_peak_us us"

@@ -23,6 +23,7 @@ Core
 - **Pole-zero residual of 0.39 % at 6 us after a 13 fC peak.** It comes from the 0.155 V across each Mpz unit (drain-induced barrier lowering): 0.02 % with ``vg2`` held at 0.31 V, 0.44 % at 0.45 V. L = 120 um did not help. Narrower Mpz units would cancel it at one corner only and break the identical-unit rule, so the residual stands in the tail budget.
 - **ENC of 1130 e at 5 pF in the first channel run.** The input device's 25 PMOS sources copied the noise of every mirror back to the bench reference (the core's own diode gave 460 e, the bias block 270 to 290 e each), and the input cascode's gate noise gave 200 e. The source gates now sit behind 4 MOhm and 20 pF (2 kHz) and the cascode gate behind 1 MOhm and 5 pF. ENC fell to 717 e (``signoff sim signoff/kamfe.toml noise --corner tt``).
 - **Fast mode of the servo starved at slow.** Its tail switch was an NMOS in the tail of a PMOS pair, with about 0.4 V of gate drive at slow, so the input was still 47 mV short of its level when reset was released 0.5 ms after the supply ramp and the copies into ``vg2`` then moved the baseline by 30.7 mV (``signoff sim signoff/kamfe.toml startup --corner slow``). The switch is a PMOS on the inverted ``settle`` with two tail units: 3.5 mV at slow, 54 to 59 degrees of servo margin in fast mode (``bench/stability.sp``).
+- **Servo still slewing at release on the drawn core.** At slow with 10 pF and 5 nA drawn, the baseline was 30.6 mV off 20 us after the release (``signoff run signoff/kamfe.toml``, extracted core). The servo's hold node started 0.12 V below its balance after the supply ramp, and the fast mode's integrator slewed it at its tail current (about 0.3 V/ms), so the input reached its level only 6 us before the release. A fifth of the hold capacitor now goes to vdd instead of an eighth, and the ramp lifts the node to within about 40 mV of its balance: 4.4 mV at slow and 10 pF either way, 0.34 ms of settling (``signoff sim signoff/kamfe.toml startup --corner slow,tt,fast``).
 - **MIM device too large to draw.** The source-gate filter's two 10 pF capacitors exceeded the kit's largest MIM device (5625 um2, MIM.g); they are four of 5 pF now.
 - **Servo margin lost to the drawn tracks.** In the first drawn core each of the servo's nanoampere nodes carried 250 to 500 fF of track, which took 7 to 9 degrees from its margin, and the tracks beside ``high`` and ``vg2`` coupled 90 fF into them. The servo's two rows now face one channel with those nodes at its short end, and grounded Metal3 runs between neighbouring tracks (figures from runs on drafts of the extracted core that were not kept).
 - **Bench charge 6 % low.** ngspice's default largest step under-resolved the 66 fC edge; ``bench/cspa.sp`` sets a 0.1 us largest step.
@@ -56,6 +57,7 @@ Benches
 - **Loops closed inside the cells.** The CSPA, servo, real-pole amplifier and shaper loops all closed inside one subcircuit, so no bench could open them for double injection. The input device's gate, the servo's output and the two amplifiers' outputs now have pins of their own that the channel top joins.
 - **Baseline 6 to 8 mV below ``vblr`` in the channel run.** d_cosim drives its outputs only once the transient starts, so the operating point had ``settle`` low and the fast modes switched on just after it; 5 us of reset was too short for the restorer's fast mode (7 us time constant) to settle, and the slow mode then held the error. The channel bench now holds reset for 60 us with the clock stopped: 149.2 mV before the first strobe (``signoff sim signoff/kamfe.toml channel --corner tt``).
 - **Tail of 1.5 % at slow that was no tail.** On the extracted core the 13 fC tail at slow read 1.51 %, worst at the end of the record, with the leakage drawn (``signoff sim signoff/kamfe.toml tail --corner tt,slow,fast --samples 0``). A run with no charge drifted as far: the operating point had left ``in`` and ``out`` 0.19 and 0.31 mV from where a 3 ms transient settled, and the restorer moved the baseline by 1 mV over the record. Which direction drifts changed from one netlist to the next; with ``abstol`` of 1e-14 or less the operating point fell into the dead state. The tail bench now reads each charge against a run of the same direction with no charge, and prints that run's drift: 0.35 % both ways at slow. Its largest step is 100 ns, because the default of the 10 ns print step made a run take 23 minutes at typical on the extracted core, against 5 with figures within 0.003 %.
+- **Dead operating point.** On the extracted core the operating point fell into a state with every loop at ground in 3 of 30 baseline samples, 2 of 10 tail samples and the stability bench at slow (``signoff run signoff/kamfe.toml``). A ``.nodeset`` of the working levels of ``in``, ``out``, ``vg2``, ``pzout``, ``shout`` and ``vhold`` in ``bench/channel.inc`` and ``bench/stability.sp`` steers it away; the failed baseline sample gives 150.75 mV with it, and the stability bench meets every margin at slow (``signoff sim signoff/kamfe.toml stability --corner slow``).
 - **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.
 
 Sequencer

@@ -341,8 +341,8 @@ cf_array += [Capacitor("dummy_cf_right", "vss", "vss", 18.26)]
 upper = cf_array + [Capacitor(f"xcquiet{i}", "bias_quiet", "vdd", 57.735) for i in (1, 2, 3, 4)] + [
     Capacitor("xccascode", "cascode_n", "vss", 57.7),
     Capacitor("xccomp", "high", "vss", 57.7),
-    Capacitor("xchold", "servo_hold", "vss", 54),
-    Capacitor("xcholdup", "servo_hold", "vdd", 20.4),
+    Capacitor("xchold", "servo_hold", "vss", 51.6),
+    Capacitor("xcholdup", "servo_hold", "vdd", 25.8),
     Capacitor("xcreplica", "replica", "vss", 25.8),
     Capacitor("xcf0", "f0_drain", "vss", 8.2),
     Resistor("xrquiet", "bias_p", "bias_quiet", 7692, 80),

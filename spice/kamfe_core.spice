@@ -115,10 +115,11 @@ xmidiode servo_mirror servo_mirror vss vss sg13_lv_nmos w=0.5u l=80u as=0.17p ad
 xmimirror servo_hold servo_mirror vss vss sg13_lv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * integrator capacitor, 5 pF
-* An eighth of it goes to vdd, so that the hold node comes up near its balance with the
-* supply. From ground the integrator would need 0.6 ms to lift it, beyond the reset time.
-xchold servo_hold vss cap_cmim w=54u l=54u
-xcholdup servo_hold vdd cap_cmim w=20.4u l=20.4u
+* A fifth of it goes to vdd, so that the supply ramp lifts the hold node to within about
+* 40 mV of its balance. The fast mode slews the rest at about 0.3 V/ms; with an eighth, 10 pF
+* and 5 nA drawn at slow it was still slewing when reset was released.
+xchold servo_hold vss cap_cmim w=51.6u l=51.6u
+xcholdup servo_hold vdd cap_cmim w=25.8u l=25.8u
 
 * fast mode
 * A second integrator input of four copies of the first, switched on while settle is high.
