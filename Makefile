@@ -57,9 +57,10 @@ test-doc:
 test-layout:
 	$(PYTHON) -m unittest discover -s tests/layout -v
 
-# Each configuration runs whole; SIGNOFF OPEN exits 0, SIGNOFF FAIL stops the run.
+# Each configuration runs whole, and every one runs before a SIGNOFF FAIL fails the target;
+# SIGNOFF OPEN exits 0.
 signoff: cosim layout
-	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	failed=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || failed=1; done; exit $$failed
 
 # The datasheet's waves, plots and tables; the tables read the last signoff run.
 DATASHEET_RUN ?= build/signoff/kamfe

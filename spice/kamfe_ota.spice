@@ -7,8 +7,15 @@
 * keep a ratio.
 xmbias ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* bias filter, 1 MOhm on 5 pF
+* The output sink copies the bias diode's noise, and the bias block's, four times into the
+* output, where the shaper's loop leaves it about 250 e of the ENC at fast. A 32 kHz corner
+* keeps it below the shaper's band.
+xrbias ibias bias_quiet vss rppd w=0.5u l=1923u b=0
+xcbias bias_quiet vss cap_cmim w=57.7u l=57.7u
+
 * tail, 10 uA
-xmtail tail ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmtail tail bias_quiet vss vss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * input pair
 * 40/1 um puts the pair in weak inversion, so its gate-source voltage stays near 0.2 V and
@@ -23,7 +30,7 @@ xmloado first mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16
 * output stage, 20 uA
 * four times the load and bias fingers, so the stage carries its sink's current at zero offset
 xmdrive out first vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xmsink out ibias vss vss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xmsink out bias_quiet vss vss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * Miller compensation
 * 1 pF sets the unity-gain frequency near 18 MHz, which keeps the delay of the two
@@ -36,4 +43,5 @@ cw_tail tail vss 2f
 cw_first first vss 2f
 cw_mirror mirror vss 2f
 cw_comp comp vss 1f
+cw_bias_quiet bias_quiet vss 1f
 .ends kamfe_ota
