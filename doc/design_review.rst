@@ -68,10 +68,10 @@ A second review of the plan and the first landing found ten more cases, numbered
      - rows tail_13fc, tail_66fc, enc_5pf, enc_10pf; own rows hits_reversed_leakage and misses_reversed_leakage
    * - 13, trim unknown through reset
      - every sequencer output follows reset without a clock edge
-     - ``tests/rtl`` directed test with reset asserted and the clock stopped; ``bench/startup.sp`` with the clock stopped in reset; the Icarus reset test (row reset_unknown) is not built
+     - ``bench/reset`` (row reset_unknown: no unknown output bit with the clock stopped in reset); ``tests/rtl`` directed test; ``bench/startup.sp`` with the clock stopped in reset
    * - 14, hits counted per edge
      - each strobe counts once, at its first hit in the window; further hits go to ``extra_hits``
-     - ``tests/rtl`` directed test (3 of 4 and one extra hit); own row cosim_extra_hits in ``bench/cosim.sp``; the self-checking bench (rows logic_failures and logic_checks) is not built
+     - ``bench/logic`` around the sequencer and the model (rows logic_failures and logic_checks, a strobe hit twice and one missed read 3 of 4 with one extra hit); ``tests/rtl`` directed test; own row cosim_extra_hits in ``bench/cosim.sp``; the logic fault ``tests/faults/logic_window_close.patch``
    * - 15, the sequencer runs once per ngspice process
      - the channel bench is a command: one run finds the code, each case runs in its own process with the code in the input vector
      - ``bench/channel.py``, rows hits, misses, hits_typical, misses_typical, latency and the reversed-leakage rows at every corner; its tests in ``tests/bench/test_channel.py``

@@ -39,7 +39,7 @@ Interface
 
 The task ``deposit(charge_fc)`` puts a detector charge on the input. A positive charge gives a positive pulse at ``shout``, as a positive ``vinj`` does.
 
-The parameters are read at time 0 from the file named by ``+params=FILE``, one ``name = value`` a line, with ``#`` for comments. Without the plusarg the model reads ``model/typical.params``, which ``bench/model.py`` writes at tt. A missing, unknown, repeated or garbled parameter stops the simulation. ``+seed=N`` seeds the noise (1 by default) and ``+noise=0`` switches it off.
+The parameters are read at time 0 from the file named by ``+params=FILE``, one ``name = value`` a line, with ``#`` for comments. Without the plusarg the model reads ``model/typical.params``, which ``make model-params`` writes from the model bench at tt. A missing, unknown, repeated or garbled parameter stops the simulation. ``+seed=N`` seeds the noise (1 by default) and ``+noise=0`` switches it off.
 
 Equations
 ---------
@@ -147,7 +147,7 @@ Each fit of the AC data is a least-squares fit of the stage's inverse response, 
 Bench
 -----
 
-``bench/model.py`` is the ``model`` bench of the signoff configuration. At the run's corner it runs four decks, two ngspice processes at a time: ``bench/model_chain.sp`` (trim search, operating point, AC in both restorer modes, .noise in both leakage directions), ``bench/model_peaks.sp`` (trim search and the shaper peak at 13, 33 and 66 fC from the bench capacitor at 5 pF, 11 us each), ``bench/model_blocks.sp`` (the amplifiers' DC sweeps, the discriminator and the injector, each block alone) and ``bench/model_core.sp`` (the core's current into ``vg2`` and its charge steps). The channel decks start from the settled operating point and put the charge 5 us into each record. It writes the parameters to ``model.params`` in its run folder, and at tt also to ``model/typical.params``. It then runs the model at the three charges and prints ``peak_error_13fc_pct`` and its neighbours as the absolute difference from the transistors in % of the transistors' peak, with the signed difference beside them.
+``bench/model.py`` is the ``model`` bench of the signoff configuration. At the run's corner it runs four decks, two ngspice processes at a time: ``bench/model_chain.sp`` (trim search, operating point, AC in both restorer modes, .noise in both leakage directions), ``bench/model_peaks.sp`` (trim search and the shaper peak at 13, 33 and 66 fC from the bench capacitor at 5 pF, 11 us each), ``bench/model_blocks.sp`` (the amplifiers' DC sweeps, the discriminator and the injector, each block alone) and ``bench/model_core.sp`` (the core's current into ``vg2`` and its charge steps). The channel decks start from the settled operating point and put the charge 5 us into each record. It writes the parameters to ``model.params`` in its run folder, and at tt, when ``make model-params`` asks for it, also to ``model/typical.params``. It then runs the model at the three charges and prints ``peak_error_13fc_pct`` and its neighbours as the absolute difference from the transistors in % of the transistors' peak, with the signed difference beside them.
 
 The S-curve fires 40 strobes at each of 25 injector levels through the sequencer (period 100, width 50, window 1 to 95 cycles at 10 MHz), 1000 events in all, with noise and seed 1, at the bench's 215 mV threshold. The levels span 4 sigma either side of the charge whose noiseless peak meets the threshold. The hit fractions are fitted with a normal distribution by probit maximum likelihood, and the bench prints ``scurve_50pct_fc`` and ``scurve_width_fc``, the 10 to 90 % width, 2.563 sigma. With 1000 events the width itself scatters by about 10 % from one noise sequence to another: at typical, two sequences gave 0.269 and 0.308 fC.
 

@@ -1,0 +1,124 @@
+kamfe datasheet
+===============
+
+kamfe is one charge readout channel for a pixelated neutron imaging chip in IHP SG13G2. It turns the charge of a 5 to 10 pF silicon diode into a discriminator hit within a microsecond: a folded-cascode charge-sensitive preamplifier with a single MOSFET in its feedback, a matched MOSFET pole-zero pair, a real-pole amplifier, a CR-(RC)^2 shaper with a 1 us peaking time, a baseline restorer near 150 mV and a ground-sensing discriminator. The feedback transistor Mf and its four copies in the pole-zero pair carry the same gate voltage, so the pole-zero cancellation follows Mf's recovery at every signal size and temperature. A test injector and a SystemVerilog sequencer let a tester fire known charges and count the hits. One supply is used, and every bias comes from one reference current.
+
+The figures below come from ``.ci/run`` on a clean clone of commit 0ad5ee2, that is ``signoff run signoff/kamfe.toml`` and ``signoff run signoff/kamfe_core.toml``; the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. Noise is an estimate from ``.noise``, since ngspice's devices are silent in transient.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - ``in``
+     - analog input
+     - about 0.3 V
+     - detector, 5 to 10 pF, 5 nA of leakage either way
+   * - ``iref``
+     - current input
+     - 10 uA into the pin
+     - reference of every bias and of VR2
+   * - ``vblr``
+     - analog input
+     - 150 mV through 10 kOhm or less
+     - baseline of ``shout``
+   * - ``vth``
+     - analog input
+     - 215 mV for 13 fC at the typical gain
+     - discriminator threshold
+   * - ``vinj``
+     - analog input
+     - 0 to 0.4 V (195 mV gives 19.5 fC)
+     - injector level, switched onto the 100 fF injector by ``strobe``
+   * - ``strobe``
+     - digital input
+     - 0 / vdd
+     - injects on the rising edge, the opposite charge on the falling edge
+   * - ``settle``
+     - digital input
+     - 0 / vdd
+     - fast modes of the restorer and the leakage servo, high during the sequencer's reset
+   * - ``trim[2:0]``
+     - digital input
+     - 0 / vdd
+     - peaking-time code, one per die, the code whose 13 fC peak at 5 pF comes nearest 1.0 us
+   * - ``hit``
+     - digital output
+     - 0 / vdd, 20 fF load
+     - discriminator output
+   * - ``shout``
+     - analog output
+     - 150 mV baseline, up to about 0.5 V
+     - shaper monitor
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+     - one supply
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - rppd, MIM, HBT
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 70 C
+     - bcs
+
+The crossings of these (slow transistors at 1.2 V, fast transistors at 1.08 V, and each transistor corner with the passives at the other end) ran once outside CI; they are recorded in ``doc/crossings.rst``.
+
+Results
+-------
+
+.. include:: datasheet_tables.rst
+
+The core alone (``signoff run signoff/kamfe_core.toml`` in ``.ci/run`` on a clean clone of commit 0ad5ee2) is drawn in 786.5 by 237.3 um (186,630 um2 with its filter and hold capacitors), passes DRC and LVS, and keeps 73.9 and 80.2 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (74.6 and 80.7 at slow, 74.0 and 80.4 at fast), in ``bench/core.sp`` with its detector and the real-pole amplifier.
+
+Power is 0.40 mW at typical. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold set from the typical gain, is 0.260 fC wide (10 to 90 %) with its 50 % point at 13.24 fC at typical, 0.238 fC and 11.46 fC at slow, and 0.323 fC and 15.32 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. What is not met: the ENC at 5 pF at the fast corner (best figure 810 e against 800, which fails CI), the S-curve width at fast (0.323 fC against 0.3, a stretch row), and the circuit fault that should move the model's agreement, which is not built (``signoff/pending``).
+
+Plots
+-----
+
+Each plot is made by a script in ``doc/plots/`` from a named run; ``make datasheet`` remakes them all.
+
+.. figure:: kamfe_shaper_output.png
+
+   Shaper output at 13, 33 and 66 fC at the three corners, 5 pF and 5 nA drawn, each corner on its own trim code (``bench/waves.sp``, extracted core).
+
+.. figure:: kamfe_tail_66fc.png
+
+   Tail after 66 fC on a 2 % scale, read against a run with no charge (``bench/waves.sp``, extracted core).
+
+.. figure:: kamfe_noise_spectrum.png
+
+   Output noise at typical with its largest contributions (``bench/waves_noise.sp``, ``.noise`` on the schematic).
+
+.. figure:: kamfe_scurve.png
+
+   Threshold S-curve from the model, 1000 events with noise of the ``.noise`` sigma at typical (``bench/model.py``). The noise is an estimate from ``.noise``.
+
+.. figure:: kamfe_core_layout.png
+
+   The drawn CSPA core (``layout/kamfe_core.py``, plotted by ``layout/plot.py``).

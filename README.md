@@ -15,37 +15,65 @@ The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical cop
 
 ## Status
 
-The whole channel is built on transistors and detects at all three corners of the signed run, with the leakage either way. The core is not drawn yet, the stability and start-up benches, the per-die trim search, the model and the sequencer's logic benches and flow are not built yet, and each of those rows stands in `signoff/pending` with its reason.
+The whole channel is built on transistors, the CSPA core is drawn, and every bench simulates the core's extracted netlist. All rows of the specification are met at the three corners of the signed run except the ENC at 5 pF at the fast corner, 810 e against 800, which fails CI; its cause and the first attempt are in `doc/design_notes.rst`. The S-curve width, a stretch row, is missed at fast (0.323 fC against 0.3). The circuit fault that should move the model's agreement is not built, and it stands in `signoff/pending` with the two slips that were tried. `doc/crossings.rst` records the crossings, where VR2 leaves its window at two of them.
 
 ## Results
 
-Figures from the schematic (no layout is extracted yet) in `signoff run signoff/kamfe.toml`, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The trim code is fixed at 3 in every bench.
+Figures from `.ci/run` on a clean clone of commit 0ad5ee2, that is `signoff run signoff/kamfe.toml` and `signoff run signoff/kamfe_core.toml`, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The core is extracted with its wiring capacitance (the netlist column of `spec/values.csv` reads "schematic" for rows whose benches also hold schematic blocks); the other blocks are schematics with estimated wire loads. Each deck that depends on the pulse shape finds the die's trim code first: 0 at slow, 3 at typical, 7 at fast.
+
+The core first, because the matched MOSFET pair is what sets this design apart (`bench/cspa.sp`, extracted core):
 
 | Figure | Slow | Typical | Fast | Limit |
 |---|---|---|---|---|
-| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 4.47 / 4.44 | 4.92 / 4.90 | 5.44 / 5.39 | 4 to 6 |
-| Peaking time, 5 / 10 pF (us) | 1.22 / 1.26 | 1.03 / 1.07 | 0.86 / 0.90 | 0.8 to 1.2 |
-| Tail from 6 us after the peak, 13 fC, worse of 5 / 10 pF and of the two leakage directions (%) | 0.49 | 0.37 | 0.45 | 2 |
-| Tail, 66 fC, the same (%) | 0.64 | 0.30 | 0.28 | 2 |
-| ENC at 5 pF, 5 nA, worse direction (e, from .noise) | 734 | 717 | 744 | 800 |
-| ENC at 10 pF (e, from .noise, stretch row) | 778 | 769 | 810 | 900 |
-| Power (mW) | | 0.40 | | 0.8 |
+| CSPA open-loop gain at 1 kHz (dB) | 67.7 | 75.7 | 76.9 | 66 |
+| f0 of Mf (nA) | 1.45 | 1.76 | 1.35 | |
+| N, units of Mpz and Cpz | 4 | 4 | 4 | |
+| Charge into `vg2` after 13 fC (fC) | 52.6 | 53.2 | 50.2 | 49.4 to 54.6 |
+| Pole-zero residual into `vg2` 6 us after 13 fC, worse direction (% of the peak) | 0.36 | 0.51 | 0.97 | |
+| The same after 66 fC (%) | 0.30 | 0.10 | 0.44 | |
+| Phase margin of the core alone with its detector and the real-pole amplifier, 5 / 10 pF (deg, `bench/core.sp`) | 74.6 / 80.7 | 73.9 / 80.2 | 74.0 / 80.4 | 45 |
 
-The channel bench (`signoff sim signoff/kamfe.toml channel --corner tt`, schematic) fires four strobes at 19.5 fC and four at 6.5 fC from the sequencer in d_cosim: 4 of 4 hits with peaks of 97.3 to 98.5 mV above the baseline, 0 of 4 with peaks of 32.4 to 32.8 mV, and a latency of 0.64 us from the injection edge. The baseline before each strobe is 142 to 144 mV, 6 to 8 mV below `vblr`, which stands open in `signoff/pending`; `shout` reaches 49 mV on the injector's opposite pulse. The core alone (`signoff sim signoff/kamfe.toml cspa --corner tt`, schematic) has 75.9 dB of open-loop gain, 75 and 83 degrees of phase margin at 5 and 10 pF, and a pole-zero residual of 0.41 % of the peak 6 us after a 13 fC event.
+The channel:
+
+| Figure | Slow | Typical | Fast | Limit |
+|---|---|---|---|---|
+| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 5.42 / 5.37 | 4.91 / 4.89 | 4.38 / 4.36 | 4 to 6 |
+| Peaking time, 5 / 10 pF (us) | 1.00 / 1.05 | 1.00 / 1.03 | 1.01 / 1.05 | 0.8 to 1.2 |
+| Tail from 6 us after the peak, 13 fC, worse of 5 / 10 pF and of the two leakage directions (%) | 0.40 | 0.44 | 0.75 | 2 |
+| Tail, 66 fC, the same (%) | 0.46 | 0.28 | 0.47 | 2 |
+| Tail, 13 fC, 10 mismatch samples at typical, mean plus 3 sigma (%) | | 0.61 | | 2 |
+| ENC at 5 pF, 5 nA, worse direction (e, .noise) | 620 | 677 | **810** | 800 |
+| ENC at 10 pF (e, .noise, stretch row) | 676 | 732 | 867 | 900 |
+| Baseline shift, 5 nA into / out of the input (mV) | 0.03 / 0.26 | 0.03 / 0.04 | 0.16 / 0.16 | 10 |
+| Baseline offset sigma, 30 mismatch samples (mV) | | 1.51 | | 5 |
+| Hits of 4 at 19.5 fC / 6.5 fC, either leakage direction | 4 / 0 | 4 / 0 | 4 / 0 | 4 / 0 |
+| Latency from the injection edge, 19.5 fC (us) | 0.52 | 0.60 | 0.73 | 10 |
+| Power (mW) | | 0.40 | | 0.8 |
+| Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 74.8 / 86.8 / 83.0 / 77.8 / 50.7 | 74.2 / 85.6 / 79.5 / 75.7 / 55.8 | 74.3 / 84.0 / 76.6 / 73.3 / 56.7 | 45 |
+| Start-up settling (ms) | 0.34 | 0.21 | 0.15 | 5 |
+| Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 4.41 | 1.20 | 2.32 | 5 |
+| Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.21 / 0.30 / 1.23 | 0.07 / 0.28 / 0.44 | 0.35 / 0.76 / 1.09 | 5 |
+| S-curve width, 10 to 90 %, model, stretch row (fC) | 0.238 | 0.260 | **0.323** | 0.3 |
+
+The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The drawn core is 786.5 by 237.3 um (186,630 um2), with zero DRC errors and an LVS match. The CI run took 36 minutes on 8 cores.
 
 ## Use
 
-`make` runs the channel at typical and prints its hits. `make test` runs what CI runs: the sequencer's directed test in Icarus, the tests of our own measurement scripts, and then `signoff run` on each configuration in `signoff/`.
+`make` runs the channel at typical and prints its hits. `make test` runs what CI runs: the sequencer's directed test in Icarus, the tests of our own measurement scripts (benches, layout, model and datasheet tables), the drawn core's build and centroid check, and then `signoff run` on each configuration in `signoff/`. `make crossings` runs the crossings outside CI, `make datasheet` remakes the datasheet's plots and tables, and `make model-params` rewrites the model's typical parameters.
 
-`signoff` is a required tool, together with ngspice (with d_cosim and its Icarus shim), Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Only its last line SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a run ends SIGNOFF OPEN.
+`signoff` is a required tool, together with ngspice (with d_cosim and its Icarus shim), Icarus Verilog, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Only its last line SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a run ends SIGNOFF OPEN, and a missed row that is not listed ends it SIGNOFF FAIL.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the channel top |
-| `bench/` | ngspice decks, one a bench, with the shared detector, reference and idle-input fragments (`*.inc`) and the noise-contribution script |
+| `bench/` | ngspice decks, one a bench, with the shared detector, reference, charge, trim-search and idle-input fragments (`*.inc`), the command benches (channel, model, logic, reset) and the noise-contribution script |
+| `layout/` | the drawn core's klayout.db script, its centroid check and its plot |
+| `model/` | the real-number model of the channel, its bench module and its typical parameters |
 | `rtl/` | the test sequencer and its d_cosim wrapper |
-| `tests/` | own tests and their cases |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
+| `crossings/` | the crossings' configuration, their swing bench and make target |
+| `tests/` | own tests with their cases, and the planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits, the configurations and the pending list |
-| `doc/` | the design review and the design notes |
+| `doc/` | the datasheet, the model, the design review, the design notes, the crossings and the plots with their scripts |
