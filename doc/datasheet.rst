@@ -94,6 +94,8 @@ Results
 
 .. include:: datasheet_tables.rst
 
+The netlist column is signoff's own: it reads "schematic" for every bench that holds a schematic block beside the extracted core, "configured" for the core's own benches and "extracted" for the core alone.
+
 The core alone (``signoff run signoff/kamfe_core.toml`` in ``.ci/run`` on a clean clone of commit 0ad5ee2) is drawn in 786.5 by 237.3 um (186,630 um2 with its filter and hold capacitors), passes DRC and LVS, and keeps 73.9 and 80.2 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (74.6 and 80.7 at slow, 74.0 and 80.4 at fast), in ``bench/core.sp`` with its detector and the real-pole amplifier.
 
 Power is 0.40 mW at typical. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold set from the typical gain, is 0.260 fC wide (10 to 90 %) with its 50 % point at 13.24 fC at typical, 0.238 fC and 11.46 fC at slow, and 0.323 fC and 15.32 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. What is not met: the ENC at 5 pF at the fast corner (best figure 810 e against 800, which fails CI), the S-curve width at fast (0.323 fC against 0.3, a stretch row), and the circuit fault that should move the model's agreement, which is not built (``signoff/pending``).

@@ -58,8 +58,11 @@ def read_values(path):
     return values
 
 
-def place(where, corners):
+def place(where, corners, typical):
     # "slow cdet=5p" or "tt, 3sigma of 10 samples": the corner, then the conditions.
+    # A drawn cell's size ("the bounding box of kamfe_core") is the same at every corner.
+    if where.startswith("the bounding box of "):
+        return typical, "drawn"
     corner, _, conditions = where.partition(" ")
     corner = corner.rstrip(",")
     if corner not in corners:
@@ -94,7 +97,7 @@ def lines_of(values, corners, typical):
     # typical corner's value. A row held at one corner alone fills that corner's place.
     grouped = {}
     for row, where, value, unit, netlist in values:
-        corner, conditions = place(where, corners)
+        corner, conditions = place(where, corners, typical)
         entry = grouped.setdefault((row, conditions), {"unit": unit, "netlists": set(), "at": {}})
         entry["netlists"].add(netlist)
         entry["at"].setdefault(corner, []).append(value)

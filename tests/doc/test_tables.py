@@ -57,6 +57,18 @@ class Tables(unittest.TestCase):
             self.assertEqual(table[("Tail", "")], ("0.370", "0.450", "1.51"))
             self.assertEqual(table[("Margin at 1.08 V", "fast corner, vdd=1.08")], ("84.0", "", "84.0"))
 
+    def test_drawn_size_at_typical(self):
+        # A cell's bounding box holds at every corner, so it fills the typical place.
+        result = run(self.folder / "drawn", "drawn.csv", self.output)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        table = entries(self.output.read_text())
+        self.assertEqual(table[("Core area", "drawn")], ("", "186627", ""))
+
+    def test_unknown_corner_fails(self):
+        result = run(self.folder / "unknown", "unknown_corner.csv", self.output)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("unknown corner 'nokit'", result.stderr + result.stdout)
+
     def test_missing_file_fails(self):
         result = run(self.folder / "absent", None, self.output)
         self.assertNotEqual(result.returncode, 0)

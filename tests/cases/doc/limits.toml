@@ -51,3 +51,10 @@ max = 0.3
 unit = "fC"
 stretch = true
 about = "S-curve width"
+
+[[spec]]
+name = "area"
+figure = "core.area_um2"
+unit = "um2"
+stretch = true
+about = "Core area"
