@@ -5,51 +5,72 @@
 * stability bench can break the loop there.
 xota vhold sum drive ibias vdd vss kamfe_ota
 
-* resistors, R1 101 kOhm, R3 465 kOhm, R2 81 kOhm
+* resistors, R1 50.5 kOhm, R3 233 kOhm, R2 40.5 kOhm
 * The DC gain is -R3/R1 = -4.6 about vhold. R2/R1 = 0.8 needs the smallest C1/C2 for two
 * real poles, so the shape does not move with the resistor ratio to first order. The
 * resistors are 9 % short of 0.5 us poles, so that the middle trim code 3 peaks at 1.0 us at
 * typical with the amplifiers' delay.
-xr1 pzout middle vss rppd w=0.5u l=196.5u b=0
-xr3 middle shout vss rppd w=0.5u l=904.7u b=0
-xr2 middle sum vss rppd w=0.5u l=157.1u b=0
+* Each resistor is two equal halves in parallel, and each capacitor two equal copies: at
+* the first impedance level the resistors' own noise gave 260 e of the ENC at fast.
+xr1a pzout middle vss rppd w=0.5u l=196.5u b=0
+xr1b pzout middle vss rppd w=0.5u l=196.5u b=0
+xr3a middle shout vss rppd w=0.5u l=904.7u b=0
+xr3b middle shout vss rppd w=0.5u l=904.7u b=0
+xr2a middle sum vss rppd w=0.5u l=157.1u b=0
+xr2b middle sum vss rppd w=0.5u l=157.1u b=0
 
-* feedback capacitor C2, 1 pF nominal: fixed 0.8 pF and 57.5 fF units
+* feedback capacitor C2, 2 pF nominal: fixed 1.6 pF and 115 fF units
 * C1 and C2 are (0.8 + 0.0575 code) of nominal, on the same code as Cf2.
-xc2 shout sum cap_cmim w=23.04u l=23.04u
-xc2u0 shout c2unit0 cap_cmim w=6.14u l=6.14u
-xc2u1a shout c2unit1 cap_cmim w=6.14u l=6.14u
-xc2u1b shout c2unit1 cap_cmim w=6.14u l=6.14u
-xc2u2a shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2b shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2c shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2d shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2x shout sum cap_cmim w=23.04u l=23.04u
+xc2y shout sum cap_cmim w=23.04u l=23.04u
+xc2u0x shout c2unit0 cap_cmim w=6.14u l=6.14u
+xc2u0y shout c2unit0 cap_cmim w=6.14u l=6.14u
+xc2u1ax shout c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u1ay shout c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u1bx shout c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u1by shout c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u2ax shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2ay shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2bx shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2by shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2cx shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2cy shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2dx shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2dy shout c2unit2 cap_cmim w=6.14u l=6.14u
 
 * C2 trim switches, on the virtual-ground side
 * An open unit's plate is tied to vss, so it does not float with shout.
-xms2b0 c2unit0 trim0 sum vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms2b1 c2unit1 trim1 sum vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms2b2 c2unit2 trim2 sum vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms2b0 c2unit0 trim0 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms2b1 c2unit1 trim1 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms2b2 c2unit2 trim2 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* shunt capacitor C1, 5.61 pF nominal: fixed 4.49 pF and 0.32 pF units
+* shunt capacitor C1, 11.2 pF nominal: fixed 8.98 pF and 0.64 pF units
 * C1 returns to vss, not to vhold: its signal current would otherwise move the 10 pF hold
 * node by a third of the signal. vhold moves only over hundreds of us, where C1 is open.
-xc1 middle vss cap_cmim w=54.66u l=54.66u
-xc1u0 c1unit0 vss cap_cmim w=14.6u l=14.6u
-xc1u1a c1unit1 vss cap_cmim w=14.6u l=14.6u
-xc1u1b c1unit1 vss cap_cmim w=14.6u l=14.6u
-xc1u2a c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2b c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2c c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2d c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1x middle vss cap_cmim w=54.66u l=54.66u
+xc1y middle vss cap_cmim w=54.66u l=54.66u
+xc1u0x c1unit0 vss cap_cmim w=14.6u l=14.6u
+xc1u0y c1unit0 vss cap_cmim w=14.6u l=14.6u
+xc1u1ax c1unit1 vss cap_cmim w=14.6u l=14.6u
+xc1u1ay c1unit1 vss cap_cmim w=14.6u l=14.6u
+xc1u1bx c1unit1 vss cap_cmim w=14.6u l=14.6u
+xc1u1by c1unit1 vss cap_cmim w=14.6u l=14.6u
+xc1u2ax c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1u2ay c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1u2bx c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1u2by c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1u2cx c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1u2cy c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1u2dx c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1u2dy c1unit2 vss cap_cmim w=14.6u l=14.6u
 
 * C1 trim switches on the middle side
 * An open unit is tied to vss on both plates. With the switch to vss instead, its open plate
 * followed middle below ground on large pulses.
-* 4 um keeps 1.28 pF within about 3 ns
-xms1b0 c1unit0 trim0 middle vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xms1b1 c1unit1 trim1 middle vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xms1b2 c1unit2 trim2 middle vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 8 um keeps 2.56 pF within about 3 ns
+xms1b0 c1unit0 trim0 middle vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xms1b1 c1unit1 trim1 middle vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xms1b2 c1unit2 trim2 middle vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ties of open units
 xmtie2b0 c2unit0 trim0_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
