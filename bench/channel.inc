@@ -16,3 +16,9 @@ chit hit 0 20f
 * working levels near every corner, and they are released after the first iteration.
 .nodeset v(in)=0.3 v(xchannel.out)=0.3 v(xchannel.vg2)=0.45 v(xchannel.pzout)=0.45
 .nodeset v(shout)=0.15 v(xchannel.vhold)=0.4
+* The core's own nodes need guesses too: with the leakage sourced at slow, gmin and source
+* stepping failed from the port guesses alone, and the transient fallback found the dead state.
+.nodeset v(xchannel.xcore.high)=0.65 v(xchannel.xcore.replica)=0.35 v(xchannel.xcore.vgf)=0.55
+.nodeset v(xchannel.xcore.fold)=0.83 v(xchannel.xcore.cascode_n)=0.5 v(xchannel.xcore.drain)=0.15
+.nodeset v(xchannel.xcore.sink)=0.135 v(xchannel.xcore.servo_hold)=0.22 v(xchannel.xcore.servo_tail)=0.69
+.nodeset v(xchannel.xcore.replica_fold)=0.79 v(xchannel.xcore.replica_drain)=0.15

@@ -59,6 +59,7 @@ Benches
 - **Baseline 6 to 8 mV below ``vblr`` in the channel run.** d_cosim drives its outputs only once the transient starts, so the operating point had ``settle`` low and the fast modes switched on just after it; 5 us of reset was too short for the restorer's fast mode (7 us time constant) to settle, and the slow mode then held the error. The channel bench now holds reset for 60 us with the clock stopped: 149.2 mV before the first strobe (``signoff sim signoff/kamfe.toml channel --corner tt``).
 - **Tail of 1.5 % at slow that was no tail.** On the extracted core the 13 fC tail at slow read 1.51 %, worst at the end of the record, with the leakage drawn (``signoff sim signoff/kamfe.toml tail --corner tt,slow,fast --samples 0``). A run with no charge drifted as far: the operating point had left ``in`` and ``out`` 0.19 and 0.31 mV from where a 3 ms transient settled, and the restorer moved the baseline by 1 mV over the record. Which direction drifts changed from one netlist to the next; with ``abstol`` of 1e-14 or less the operating point fell into the dead state. The tail bench now reads each charge against a run of the same direction with no charge, and prints that run's drift: 0.35 % both ways at slow. Its largest step is 100 ns, because the default of the 10 ns print step made a run take 23 minutes at typical on the extracted core, against 5 with figures within 0.003 %.
 - **Dead operating point.** On the extracted core the operating point fell into a state with every loop at ground in 3 of 30 baseline samples, 2 of 10 tail samples and the stability bench at slow (``signoff run signoff/kamfe.toml``). A ``.nodeset`` of the working levels of ``in``, ``out``, ``vg2``, ``pzout``, ``shout`` and ``vhold`` in ``bench/channel.inc`` and ``bench/stability.sp`` steers it away; the failed baseline sample gives 150.75 mV with it, and the stability bench meets every margin at slow (``signoff sim signoff/kamfe.toml stability --corner slow``).
+- **Dead operating point again at slow, leakage sourced.** After the shaper's impedance was halved, gmin and source stepping both failed for the sourced leakage at slow, and ngspice's transient fallback landed in the dead state: the tail read 26,500 % and the ENC 1.9 million e (``.ci/run`` on a clean clone of commit 1a14f7e). Guesses for the core's own nodes (the high node, the fold, the replica, the input device's drain, the servo's hold and tail) beside those of the ports let dynamic gmin stepping converge at once: 596 e and a 0.40 % tail at slow (``signoff sim signoff/kamfe.toml noise --corner slow``, ``... tail --corner slow``).
 - **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.
 
 Sequencer
