@@ -68,3 +68,8 @@ Sequencer
 - **A double hit could make up for a missed pulse.** The count added one for every hit in a window. Each strobe now counts once, at its first hit, and further hits in the window go to ``extra_hits``; the directed test has a strobe with two hits and one with none (3 of 4, one extra).
 - **Two drivers on the trim nodes of the d_cosim deck.** ``bench/cosim.sp`` wired the sequencer's trim outputs to the digital nodes of its trim inputs. The outputs have nodes of their own now.
 - **Baseline 16 mV low through the channel run.** The sequencer set ``settle`` and loaded ``trim`` only on a clock edge, and ngspice found the operating point before the first one. The servo's fast mode then switched on 1 us into the run, kicked ``out`` 54 mV above ``in``, and the normal mode, released 4 us later, took hundreds of microseconds to bring it back, so the baseline read 134 mV before the later 19.5 fC strobes. ``settle`` and ``trim`` now follow reset without a clock edge (the held code loads on the edge on which ``settle`` falls), ``out`` stays within 3 mV of ``in`` through reset, and the directed test checks both outputs before the first clock edge.
+
+Planted faults
+--------------
+
+- **Slips that the model follows.** The circuit fault for the model's agreement has to move a peak that the model, fitted to the slipped circuit, cannot follow. Eight slips were tried on a copy and followed by the model to within 5 % (``signoff sim signoff/kamfe.toml model --corner tt``, peak errors at 13 / 33 / 66 fC): a fifth of the shaper's bias current (66 fC at 0.24 %), a tenth (3.4 %), the OTA's output sink at a quarter (0.14 / 0.13 / 0.26 %), a Miller capacitor of 5 pF (0.56 / 0.76 / 0.53 %), the real-pole amplifier's bias mirror copied from the restorer's line (0.04 / 0.48 / 0.98 %, and 0.88 % at slow) or at a fifth of its width (0.17 / 0.18 / 0.46 %), a tenth of its width (0.65 / 1.17 / 3.29 %), and the OTA's tail 10 um long (0.008 / 0.24 / 0.12 %). The OTAs' slewing at 66 fC stays inside the model's error. The planted fault ``tests/faults/model_pzamp_bias_length.patch`` draws that bias mirror 60 um long in place of 6 um: the DC sweep then puts ``pzout``'s swing at about 0.15 V, which the model applies as a static limit, while in a pulse the shaper's middle node follows ``pzout`` and R1 draws less, so the transistors go past it. The 66 fC error is 8.05 % at fast (row model_66fc missed) and 4.44 % at typical, where it would not be caught.
