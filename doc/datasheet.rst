@@ -3,7 +3,7 @@ kamfe datasheet
 
 kamfe is one charge readout channel for a pixelated neutron imaging chip in IHP SG13G2. It turns the charge of a 5 to 10 pF silicon diode into a discriminator hit within a microsecond: a folded-cascode charge-sensitive preamplifier with a single MOSFET in its feedback, a matched MOSFET pole-zero pair, a real-pole amplifier, a CR-(RC)^2 shaper with a 1 us peaking time, a baseline restorer near 150 mV and a ground-sensing discriminator. The feedback transistor Mf and its four copies in the pole-zero pair carry the same gate voltage, so the pole-zero cancellation follows Mf's recovery at every signal size and temperature. A test injector and a SystemVerilog sequencer let a tester fire known charges and count the hits. One supply is used, and every bias comes from one reference current.
 
-The figures below come from ``.ci/run`` on a clean clone of commit 0ad5ee2, that is ``signoff run signoff/kamfe.toml`` and ``signoff run signoff/kamfe_core.toml``; the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. Noise is an estimate from ``.noise``, since ngspice's devices are silent in transient.
+The figures below come from ``signoff run signoff/kamfe.toml --release`` and ``signoff run signoff/kamfe_core.toml --release`` on commit 78df030, both SIGNOFF PASS; the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. Noise is an estimate from ``.noise``, since ngspice's devices are silent in transient.
 
 Pins
 ----
@@ -96,9 +96,9 @@ Results
 
 The netlist column is signoff's own: it reads "schematic" for every bench that holds a schematic block beside the extracted core, "configured" for the core's own benches and "extracted" for the core alone.
 
-The core alone (``signoff run signoff/kamfe_core.toml`` in ``.ci/run`` on a clean clone of commit 0ad5ee2) is drawn in 786.5 by 237.3 um (186,630 um2 with its filter and hold capacitors), passes DRC and LVS, and keeps 73.9 and 80.2 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (74.6 and 80.7 at slow, 74.0 and 80.4 at fast), in ``bench/core.sp`` with its detector and the real-pole amplifier.
+The core alone (``signoff run signoff/kamfe_core.toml --release`` on commit 78df030) is drawn in 786.5 by 237.3 um (186,630 um2 with its filter and hold capacitors), passes DRC and LVS, and keeps 73.9 and 80.2 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (74.6 and 80.7 at slow, 74.0 and 80.4 at fast), in ``bench/core.sp`` with its detector and the real-pole amplifier.
 
-Power is 0.40 mW at typical. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold set from the typical gain, is 0.260 fC wide (10 to 90 %) with its 50 % point at 13.24 fC at typical, 0.238 fC and 11.46 fC at slow, and 0.323 fC and 15.32 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. What is not met: the ENC at 5 pF at the fast corner (best figure 810 e against 800, which fails CI), the S-curve width at fast (0.323 fC against 0.3, a stretch row), and the circuit fault that should move the model's agreement, which is not built (``signoff/pending``).
+Power is 0.40 mW at typical. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold set from the typical gain, is 0.250 fC wide (10 to 90 %) with its 50 % point at 13.28 fC at typical, 0.229 fC and 11.49 fC at slow, and 0.312 fC and 15.36 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. Every binding row is met at the three corners. What is not met: the S-curve width at fast (0.312 fC against 0.3, a stretch row), and VR2 at two crossings run outside CI (``doc/crossings.rst``, listed in ``signoff/pending``).
 
 Plots
 -----

@@ -154,7 +154,7 @@ The S-curve fires 40 strobes at each of 25 injector levels through the sequencer
 Results
 -------
 
-Model against transistors at 5 pF, at the die's code, from ``signoff sim build/dev/model.toml model --corner CORNER``, a copy of ``signoff/kamfe.toml`` with the ``model`` bench added. The transistor peaks come from the channel with the extracted core and the other blocks as schematics, the rest from the model on parameters of the same run. Each corner's run took 4 to 5 minutes.
+Model against transistors at 5 pF, at the die's code, from the ``model`` bench of ``signoff run signoff/kamfe.toml --release`` on commit 78df030. The transistor peaks come from the channel with the extracted core and the other blocks as schematics, the rest from the model on parameters of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -170,47 +170,49 @@ Model against transistors at 5 pF, at the die's code, from ``signoff sim build/d
      - 7
      - 
    * - 13 fC peak, transistors / model (mV)
-     - 70.40 / 70.55
-     - 63.80 / 63.76
-     - 56.88 / 56.68
+     - 70.18 / 70.33
+     - 63.61 / 63.57
+     - 56.70 / 56.51
      - 
    * - 33 fC peak, transistors / model (mV)
-     - 178.25 / 178.83
-     - 162.26 / 161.84
-     - 144.91 / 143.83
+     - 177.74 / 178.26
+     - 161.81 / 161.35
+     - 144.50 / 143.40
      - 
    * - 66 fC peak, transistors / model (mV)
-     - 349.10 / 353.56
-     - 324.91 / 323.63
-     - 290.67 / 287.60
+     - 348.21 / 352.45
+     - 324.11 / 322.66
+     - 289.91 / 286.73
      - 
    * - Peak error, 13 / 33 / 66 fC (%)
-     - 0.22 / 0.32 / 1.28
-     - 0.06 / 0.26 / 0.39
-     - 0.34 / 0.75 / 1.06
+     - 0.22 / 0.29 / 1.22
+     - 0.06 / 0.28 / 0.45
+     - 0.34 / 0.76 / 1.10
      - 5
    * - Noise at ``shout``, .noise (mV rms)
-     - 0.552
-     - 0.551
-     - 0.592
+     - 0.516
+     - 0.509
+     - 0.547
      - 
    * - Noise in charge at the model's gain (fC rms)
-     - 0.102
-     - 0.112
-     - 0.136
+     - 0.095
+     - 0.104
+     - 0.126
      - 
    * - S-curve 50 % point (fC, model)
-     - 11.46
-     - 13.24
-     - 15.32
+     - 11.49
+     - 13.28
+     - 15.36
      - 
    * - S-curve width, 10 to 90 % (fC, model)
-     - 0.244
-     - 0.269
-     - 0.337
+     - 0.229
+     - 0.250
+     - 0.312
      - 0.3 (stretch)
 
-The S-curve's width misses the stretch row at fast, where the gain is lowest and the noise highest: 0.136 fC rms makes 0.348 fC of width, and the fit of 1000 events read 0.337 fC. The 50 % point follows the gain at each corner, because the threshold is held at 215 mV.
+The S-curve's width misses the stretch row at fast, where the gain is lowest and the noise highest: 0.126 fC rms makes 0.322 fC of width, and the fit of 1000 events read 0.312 fC. The 50 % point follows the gain at each corner, because the threshold is held at 215 mV.
+
+The planted fault ``tests/faults/model_pzamp_bias_length.patch`` starves the real-pole amplifier: its DC sweep then limits ``pzout``'s swing to about 0.15 V, which the model applies as a static clip, while in a pulse the shaper's middle node follows ``pzout`` and the transistors go past it. The 66 fC peak then errs by 8.05 % at fast, and the row model_66fc catches it.
 
 Not modelled
 ------------

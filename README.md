@@ -15,11 +15,11 @@ The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical cop
 
 ## Status
 
-The whole channel is built on transistors, the CSPA core is drawn, and every bench simulates the core's extracted netlist. All rows of the specification are met at the three corners of the signed run except the ENC at 5 pF at the fast corner, 810 e against 800, which fails CI; its cause and the first attempt are in `doc/design_notes.rst`. The S-curve width, a stretch row, is missed at fast (0.323 fC against 0.3). The circuit fault that should move the model's agreement is not built, and it stands in `signoff/pending` with the two slips that were tried. `doc/crossings.rst` records the crossings, where VR2 leaves its window at two of them.
+The whole channel is built on transistors, the CSPA core is drawn, and every bench simulates the core's extracted netlist. Every row of the specification is met at the three corners, and `signoff run --release` ends SIGNOFF PASS on both configurations. The S-curve width, a stretch row, is missed at fast (0.312 fC against 0.3). The four planted faults are caught. `doc/crossings.rst` records the crossings, where VR2 leaves its window at two of them; that case stands in `signoff/pending`.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 0ad5ee2, that is `signoff run signoff/kamfe.toml` and `signoff run signoff/kamfe_core.toml`, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The core is extracted with its wiring capacitance (the netlist column of `spec/values.csv` reads "schematic" for rows whose benches also hold schematic blocks); the other blocks are schematics with estimated wire loads. Each deck that depends on the pulse shape finds the die's trim code first: 0 at slow, 3 at typical, 7 at fast.
+Figures from `signoff run signoff/kamfe.toml --release` and `signoff run signoff/kamfe_core.toml --release` on commit 78df030, both SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The core is extracted with its wiring capacitance (the netlist column of `spec/values.csv` reads "schematic" for rows whose benches also hold schematic blocks); the other blocks are schematics with estimated wire loads. Each deck that depends on the pulse shape finds the die's trim code first: 0 at slow, 3 at typical, 7 at fast.
 
 The core first, because the matched MOSFET pair is what sets this design apart (`bench/cspa.sp`, extracted core):
 
@@ -37,25 +37,34 @@ The channel:
 
 | Figure | Slow | Typical | Fast | Limit |
 |---|---|---|---|---|
-| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 5.42 / 5.37 | 4.91 / 4.89 | 4.38 / 4.36 | 4 to 6 |
-| Peaking time, 5 / 10 pF (us) | 1.00 / 1.05 | 1.00 / 1.03 | 1.01 / 1.05 | 0.8 to 1.2 |
+| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 5.40 / 5.36 | 4.90 / 4.87 | 4.36 / 4.34 | 4 to 6 |
+| Peaking time, 5 / 10 pF (us) | 1.00 / 1.04 | 1.00 / 1.03 | 1.01 / 1.06 | 0.8 to 1.2 |
 | Tail from 6 us after the peak, 13 fC, worse of 5 / 10 pF and of the two leakage directions (%) | 0.40 | 0.44 | 0.75 | 2 |
-| Tail, 66 fC, the same (%) | 0.46 | 0.28 | 0.47 | 2 |
+| Tail, 66 fC, the same (%) | 0.47 | 0.28 | 0.47 | 2 |
 | Tail, 13 fC, 10 mismatch samples at typical, mean plus 3 sigma (%) | | 0.61 | | 2 |
-| ENC at 5 pF, 5 nA, worse direction (e, .noise) | 620 | 677 | **810** | 800 |
-| ENC at 10 pF (e, .noise, stretch row) | 676 | 732 | 867 | 900 |
-| Baseline shift, 5 nA into / out of the input (mV) | 0.03 / 0.26 | 0.03 / 0.04 | 0.16 / 0.16 | 10 |
-| Baseline offset sigma, 30 mismatch samples (mV) | | 1.51 | | 5 |
+| ENC at 5 pF, 5 nA, worse direction (e, .noise) | 596 | 649 | 782 | 800 |
+| ENC at 10 pF (e, .noise, stretch row) | 653 | 706 | 841 | 900 |
+| Baseline shift, 5 nA into / out of the input (mV) | 0.03 / 0.03 | 0.04 / 0.04 | 0.16 / 0.16 | 10 |
+| Baseline offset sigma, 30 mismatch samples (mV) | | 1.85 | | 5 |
 | Hits of 4 at 19.5 fC / 6.5 fC, either leakage direction | 4 / 0 | 4 / 0 | 4 / 0 | 4 / 0 |
 | Latency from the injection edge, 19.5 fC (us) | 0.52 | 0.60 | 0.73 | 10 |
 | Power (mW) | | 0.40 | | 0.8 |
-| Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 74.8 / 86.8 / 83.0 / 77.8 / 50.7 | 74.2 / 85.6 / 79.5 / 75.7 / 55.8 | 74.3 / 84.0 / 76.6 / 73.3 / 56.7 | 45 |
-| Start-up settling (ms) | 0.34 | 0.21 | 0.15 | 5 |
-| Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 4.41 | 1.20 | 2.32 | 5 |
-| Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.21 / 0.30 / 1.23 | 0.07 / 0.28 / 0.44 | 0.35 / 0.76 / 1.09 | 5 |
-| S-curve width, 10 to 90 %, model, stretch row (fC) | 0.238 | 0.260 | **0.323** | 0.3 |
+| Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 74.9 / 87.0 / 78.5 / 77.8 / 50.7 | 74.3 / 85.8 / 75.2 / 75.7 / 55.8 | 74.3 / 84.2 / 72.8 / 73.3 / 56.7 | 45 |
+| Start-up settling (ms) | 0.34 | 0.20 | 0.15 | 5 |
+| Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 4.41 | 1.19 | 2.45 | 5 |
+| Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.22 / 0.29 / 1.22 | 0.06 / 0.28 / 0.45 | 0.34 / 0.76 / 1.10 | 5 |
+| S-curve width, 10 to 90 %, model, stretch row (fC) | 0.229 | 0.250 | **0.312** | 0.3 |
 
-The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The drawn core is 786.5 by 237.3 um (186,630 um2), with zero DRC errors and an LVS match. The CI run took 36 minutes on 8 cores.
+The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The drawn core is 786.5 by 237.3 um (186,630 um2), with zero DRC errors and an LVS match. `.ci/run` on a clean clone of commit 1a14f7e took 2349 s (39 minutes) on 8 cores.
+
+Planted faults, each a patch in `tests/faults/` that the `faults` check of signoff applies to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `core_missing_mpz.patch` | one Mpz unit left out, in the schematic and the drawn array | row pole_zero_charge |
+| `model_pzamp_bias_length.patch` | the real-pole amplifier's bias mirror drawn 60 um long in place of 6 um | row model_66fc, at fast |
+| `logic_window_close.patch` | the upper compare of the sequencer's window reading <= in place of <, so a hit one cycle late counts | row logic_failures |
+| `layout_mpz_source.patch` | two Mpz units of the drawn core sourced from `in` in place of `out` | LVS of `signoff/kamfe_core.toml` |
 
 ## Use
 
