@@ -499,7 +499,68 @@ The row of ``signoff/kamfe.toml`` that keeps the fast transistors at the low sup
    reason = "fast transistors at the low supply, where the servo's loop gain once fell below 1 at 1 Hz"
    about = "Phase margin of the leakage servo in its normal mode at 1.08 V, worst of no leakage and 5 nA each way (transistors)"
 
+With the drawn core
+-------------------
+
+After the shaper went to half its impedance level (commit ac2323b), the benches below ran once more at the four crossings, with the extracted core and the other blocks as schematics: ``make crossings CROSSING_BENCHES="amplifiers_ac amplifiers_trim chain gain swing" CROSSING_JOBS=6`` and ``make crossings CROSSING_BENCHES="stability noise tail leakage" CROSSING_JOBS=7``, on commit 52f5734. Every row was met. The table gives the range over the four crossings, and the crossing of the worst figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Range over the crossings
+     - Worst at
+     - Limit
+   * - gain, 5 / 10 pF (mV/fC)
+     - 4.32 to 5.41
+     - slow_passives_bcs, 10 pF (code 7)
+     - 4 to 6
+   * - peaking_time (us)
+     - 0.997 to 1.067
+     - fast_passives_wcs, 10 pF
+     - 0.8 to 1.2
+   * - chain_gain (mV/fC)
+     - 4.91 to 4.95
+     - fast_hot_low_supply
+     - 4 to 6
+   * - pzamp_margin / shaper_margin (deg)
+     - 79.8 to 82.3 / 74.0 to 78.4
+     - slow_passives_bcs
+     - 45
+   * - trim_step (%)
+     - 5.47 to 5.55
+     - fast_passives_wcs
+     - 6
+   * - swing_pzout_room (mV)
+     - 206.6 to 258.9
+     - slow_passives_bcs
+     - 150
+   * - tail_13fc / tail_66fc (%)
+     - 0.33 to 1.10 / 0.26 to 0.80
+     - fast_passives_wcs
+     - 2
+   * - tail_13fc_mismatch, 10 samples, mean plus 3 sigma (%)
+     - 0.23 to 1.38
+     - fast_passives_wcs
+     - 2
+   * - enc_5pf / enc_10pf (e)
+     - 622 to 727 / 676 to 790
+     - fast_hot_low_supply
+     - 800 / 900
+   * - shift_pos / shift_neg (mV)
+     - 0.02 to 0.18
+     - fast_passives_wcs
+     - 10
+   * - pm_cspa / pm_pzamp / pm_shaper / pm_blr (deg)
+     - 73.2 to 76.1 / 83.3 to 88.2 / 74.5 to 77.3 / 74.3 to 76.9
+     - fast_passives_wcs (pm_cspa), slow_passives_bcs (the rest)
+     - 45
+   * - pm_leak (deg)
+     - 48.8 to 58.0
+     - slow_passives_bcs
+     - 45
+
 Not run yet
 -----------
 
-The channel's other benches (tail, noise, leakage, baseline, channel, power) and the stability and start-up benches have not run at the crossings. The block benches hold VR2 at 0.45 V and the code at 3, so their figures at the crossings are of those conditions, and the swing and amplifier runs above stand in for the die's own VR2 and code. Nothing at the crossings has run with the drawn core.
+The baseline, channel, power and start-up benches have not run at the crossings. The block benches hold VR2 at 0.45 V and the code at 3, so their figures at the crossings are of those conditions, and the swing and amplifier runs above stand in for the die's own VR2 and code. The first runs above were on the schematic core; the section before this one gives the drawn core.
