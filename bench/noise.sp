@@ -15,10 +15,15 @@
 .csparam tstep={tstep}
 
 * ENC is the integrated output noise over the peak of one electron, taken from
-* a 13 fC pulse at the same detector and leakage.
+* a 13 fC pulse at the same detector and leakage. The band runs from 1 Hz to 10 GHz, where
+* the density has fallen away at both ends; the shares below 1 kHz and above 10 MHz are
+* printed beside it, because either one growing means the band has moved.
 .control
 set sqrnoise
 let worst = vector(2) * 0
+let worst_low = vector(2) * 0
+let worst_high = vector(2) * 0
+let band = vector(4) * 0
 let volts_per_electron = vector(2) * 0
 let before = tstep - 2u
 let after = tstep + 5u
@@ -37,21 +42,43 @@ foreach detector 5p 10p
     meas tran base avg v(shout) from=$&before to=$&tstep
     meas tran peak max v(shout) from=$&tstep to=$&after
     let volts_per_electron[0] = (peak - base) / (charge / 1.602177e-19)
-    noise v(shout) vcharge dec 20 100 100meg 1
+    noise v(shout) vcharge dec 20 1 10g 1
     let enc = sqrt(onoise_total) / volts_per_electron[0]
+    let band[0] = onoise_total
+    let band[3] = enc
     echo "enc_{$detector}_{$direction}_e = $&enc"
     print all > contributions_{$detector}_{$direction}.txt
     echo "enc_total = $&enc" >> contributions_{$detector}_{$direction}.txt
-    if enc > worst[index]
-      let worst[index] = enc
-    end
     destroy all
+    noise v(shout) vcharge dec 20 1 1k 1
+    let band[1] = onoise_total / band[0] * 100
+    destroy all
+    noise v(shout) vcharge dec 20 10meg 10g 1
+    let band[2] = onoise_total / band[0] * 100
+    destroy all
+    let low_pct = band[1]
+    let high_pct = band[2]
+    echo "low_share_{$detector}_{$direction}_pct = $&low_pct"
+    echo "high_share_{$detector}_{$direction}_pct = $&high_pct"
+    if band[3] > worst[index]
+      let worst[index] = band[3]
+      let worst_low[index] = band[1]
+      let worst_high[index] = band[2]
+    end
   end
   let index = index + 1
 end
 let enc_5 = worst[0]
 let enc_10 = worst[1]
+let low_5 = worst_low[0]
+let high_5 = worst_high[0]
+let low_10 = worst_low[1]
+let high_10 = worst_high[1]
 echo "enc_5pf_e = $&enc_5"
 echo "enc_10pf_e = $&enc_10"
+echo "low_share_5pf_pct = $&low_5"
+echo "high_share_5pf_pct = $&high_5"
+echo "low_share_10pf_pct = $&low_10"
+echo "high_share_10pf_pct = $&high_10"
 .endc
 .end
