@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Channel bench: finds the die's trim code, then runs each charge in its own ngspice process.
+"""Channel bench: finds the die's trim code and the corner's 13 fC level, then runs each
+charge in its own ngspice process.
 
 The sequencer runs in d_cosim, and an Icarus simulation runs once per ngspice process,
-so the trim search (bench/trim.sp, without the sequencer) and each case of bench/channel.sp
-are separate runs. The code found first is fed into the sequencer's input vector.
+so the trim searches (bench/trim.sp, without the sequencer, once for each leakage
+direction) and each case of bench/channel.sp are separate runs. The code found with the
+case's own leakage is fed into the sequencer's input vector, and the threshold is set at
+the level of that search's 13 fC pulse.
 """
 import os
 import re
@@ -13,6 +16,11 @@ from pathlib import Path
 
 CASES = (("19p5fc", 0.195), ("6p5fc", 0.065))
 PULSES = 4
+DIRECTIONS = {"drawn": {"drawn": "5n", "sourced": "1e-21"},
+              "sourced": {"drawn": "1e-21", "sourced": "5n"}}
+# 13 fC at 5 pF from the gain bench at typical, to give each corner's threshold in fC
+TYPICAL_GAIN_MV_PER_FC = 4.90
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
@@ -79,6 +87,38 @@ def trim_code(found):
     return int(code)
 
 
+def spice_number(text):
+    """A SPICE number such as 5n, 1e-21 or 10meg; anything else is an error."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?",
+                         str(text).strip().lower())
+    if not match:
+        raise BenchError(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def direction(leakage):
+    """Which way the case's leakage flows: drawn from the input or sourced into it."""
+    drawn = spice_number(leakage.get("drawn", DIRECTIONS["drawn"]["drawn"]))
+    sourced = spice_number(leakage.get("sourced", DIRECTIONS["drawn"]["sourced"]))
+    if drawn == sourced:
+        raise BenchError(f"leakage drawn {drawn:g} A and sourced {sourced:g} A: no direction")
+    return "sourced" if sourced > drawn else "drawn"
+
+
+def search_result(found, name):
+    """Code, 13 fC height and baseline of a trim search; a pulse of no height is an error."""
+    code = trim_code(found)
+    require(found, ["trim_height_mv", "trim_baseline_mv"], name)
+    if found["trim_height_mv"] <= 0:
+        raise BenchError(f"{name}: 13 fC pulse of {found['trim_height_mv']:g} mV")
+    return code, found["trim_height_mv"], found["trim_baseline_mv"]
+
+
+def threshold(height_mv, baseline_mv):
+    """The threshold 13 fC above the baseline, in V, and in fC of the typical gain."""
+    return (baseline_mv + height_mv) * 1e-3, height_mv / TYPICAL_GAIN_MV_PER_FC
+
+
 def case_figures(name, found, offset):
     """The case's figures under the bench's names; hits read -1 without four strobes and done."""
     needed = ["hits", "extra", "done", "strobes", "shout_min_mv"]
@@ -97,16 +137,41 @@ def case_figures(name, found, offset):
     return result, complete
 
 
-def run(deck_text, folder, name):
+def start_ngspice(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish_ngspice(process, log, folder, name):
+    status = process.wait()
+    log.close()
     text = (folder / f"{name}.log").read_text(errors="replace")
     if status != 0:
         raise BenchError(f"{name}: ngspice exited with {status}")
     return figures(text)
+
+
+def run(deck_text, folder, name):
+    return finish_ngspice(*start_ngspice(deck_text, folder, name), folder, name)
+
+
+def run_together(decks, folder):
+    """Figures of several decks run at once, by name; every process is ended on an error."""
+    running = {name: start_ngspice(text, folder, name) for name, text in decks.items()}
+    found = {}
+    try:
+        for name in list(running):
+            found[name] = finish_ngspice(*running.pop(name), folder, name)
+    finally:
+        for process, log in running.values():
+            process.kill()
+            process.wait()
+            log.close()
+    return found
 
 
 def main():
@@ -121,15 +186,30 @@ def main():
     leakage = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("cdet", "drawn", "sourced")}
     leakage = {name: value for name, value in leakage.items() if value}
     try:
-        search = compose(root / "bench/trim.sp", header, netlist, root, leakage)
-        code = trim_code(run(search, folder, "trim"))
+        own = direction(leakage)
+        cdet = {"cdet": leakage["cdet"]} if "cdet" in leakage else {}
+        searches = {f"trim_{way}": compose(root / "bench/trim.sp", header, netlist, root,
+                                           dict(cdet, **values))
+                    for way, values in DIRECTIONS.items()}
+        found = run_together(searches, folder)
+        codes = {}
+        for way in DIRECTIONS:
+            codes[way], height, baseline = search_result(found[f"trim_{way}"], f"trim_{way}")
+            if way == own:
+                code = codes[way]
+                level_v, level_fc = threshold(height, baseline)
         print(f"trim_code = {code}")
+        print(f"trim_code_drawn = {codes['drawn']}")
+        print(f"trim_code_sourced = {codes['sourced']}")
+        print(f"trim_codes_equal = {int(codes['drawn'] == codes['sourced'])}")
+        print(f"threshold_mv = {level_v * 1e3:.3f}")
+        print(f"threshold_fc_typical = {level_fc:.3f}")
         results = {}
         complete = True
         shout_min = []
         for index, (name, level) in enumerate(CASES):
             deck = compose(root / "bench/channel.sp", header, netlist, root,
-                           dict(leakage, code=code, level=level))
+                           dict(leakage, code=code, level=level, threshold=f"{level_v:.6f}"))
             found = run(deck, folder, f"case_{name}")
             figures_of_case, case_complete = case_figures(name, found, index * PULSES)
             results.update(figures_of_case)

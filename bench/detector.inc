@@ -1,6 +1,9 @@
 * detector capacitance
 * 5 pF whatever the deck's own while a trim search runs
-.param search=0
+* A search run starts as a chip does: settle high from the operating point for 20 us,
+* then the 13 fC charge 20 us after it falls.
+.param search=0 search_settle=20u search_charge=40u
+.csparam search_charge={search_charge}
 cdetector in 0 {cdet + search*(5p - cdet)}
 
 * leakage either way, from reverse-biased bench diodes

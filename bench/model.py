@@ -10,7 +10,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from channel import BenchError, compose, figures, require  # noqa: E402
+from channel import (BenchError, compose, figures, finish_ngspice, require,  # noqa: E402
+                     start_ngspice)
 
 PZ_UNITS = 4
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
@@ -409,24 +410,6 @@ def write_parameters(path, values, title):
 
 
 # Runs
-
-def start_ngspice(deck_text, folder, name):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT)
-    return process, log
-
-
-def finish_ngspice(process, log, folder, name):
-    status = process.wait()
-    log.close()
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status}")
-    return figures(text)
-
 
 def run_model(folder, arguments):
     result = subprocess.run(["vvp", "-n", str(folder / "model.vvp")] + arguments,

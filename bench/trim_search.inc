@@ -2,29 +2,50 @@
 * 1.0 us. The deck's charge source and detector take 13 fC and 5 pF while search is 1.
 * The walk starts at the middle code and stops one code past the crossing, because the
 * peaking time rises with the code.
+* A run whose pulse is under half of 13 fC at 5 mV/fC, or peaks outside 0.5 to 2 us, is a
+* dead or unsettled channel: the search stops the deck rather than choose a code from it.
 .control
-let search_state = vector(6)
+let search_state = vector(8)
 let search_state[0] = 3
 let search_state[1] = 0
 let search_state[2] = -1
 let search_state[3] = 1
 let search_state[4] = 1
 let search_window = 3u
+let search_least_height = 32.5m
 alterparam search = 1
 while search_state[4] > 0
   let search_code = search_state[0]
   alterparam code = $&search_code
   reset
-  let search_end = tstep + search_window + 1u
-  let search_after = tstep + search_window
+  let search_end = search_charge + search_window + 1u
+  let search_after = search_charge + search_window
+  let search_before = search_charge - 2u
   tran 5n $&search_end 0 20n
-  meas tran search_peak_at max_at v(shout) from=$&tstep to=$&search_after
-  let search_peak_us = (search_peak_at - tstep - 5n) * 1e6
-  echo "search: code $&search_code peaks at $&search_peak_us us"
+  meas tran search_base avg v(shout) from=$&search_before to=$&search_charge
+  meas tran search_top max v(shout) from=$&search_charge to=$&search_after
+  meas tran search_peak_at max_at v(shout) from=$&search_charge to=$&search_after
+  let search_peak_us = (search_peak_at - search_charge - 5n) * 1e6
+  let search_height_mv = (search_top - search_base) * 1e3
+  echo "search: code $&search_code peaks at $&search_peak_us us, $&search_height_mv mV high"
+  if search_top - search_base < search_least_height
+    echo "error: trim search refused code $&search_code, its pulse is $&search_height_mv mV high"
+    quit 1
+  end
+  if search_peak_us < 0.5
+    echo "error: trim search refused code $&search_code, its pulse peaks at $&search_peak_us us"
+    quit 1
+  end
+  if search_peak_us > 2
+    echo "error: trim search refused code $&search_code, its pulse peaks at $&search_peak_us us"
+    quit 1
+  end
   if abs(search_peak_us - 1) < search_state[3]
     let search_state[2] = search_code
     let search_state[3] = abs(search_peak_us - 1)
     let search_state[5] = search_peak_us
+    let search_state[6] = search_height_mv
+    let search_state[7] = search_base * 1e3
   end
   if search_state[1] = 0
     let search_state[1] = 1
@@ -47,8 +68,12 @@ while search_state[4] > 0
 end
 let trim_code = search_state[2]
 let trim_peak_time_us = search_state[5]
+let trim_height_mv = search_state[6]
+let trim_baseline_mv = search_state[7]
 echo "trim_code = $&trim_code"
 echo "trim_peak_time_us = $&trim_peak_time_us"
+echo "trim_height_mv = $&trim_height_mv"
+echo "trim_baseline_mv = $&trim_baseline_mv"
 alterparam search = 0
 alterparam code = $&trim_code
 reset

@@ -88,6 +88,81 @@ A second review of the plan and the first landing found ten more cases, numbered
      - Mf and Cf in the middle of their arrays with dummies at the ends
      - ``layout/centroid.py`` in ``make test`` with its tests in ``tests/layout``; the layout fault ``tests/faults/layout_mpz_source.patch`` (caught by LVS)
 
+Third review
+------------
+
+A third review read the landed netlists, benches, model and drawn core with short runs on copies of the project, and found 21 more cases, numbered 20 to 40 as in the review. The figures of the failing cases are in the review itself; the rows named here print the figures of the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - 20, noise band cut at 100 MHz
+     - the noise bench integrates from 1 Hz to 10 GHz and prints the shares below 1 kHz and above 10 MHz; a real pole on ``shout`` outside the shaper's loop
+     - ``bench/noise.sp``, rows enc_5pf and enc_10pf, and the own row enc_5pf_margin (700 e), in ``signoff/kamfe.toml`` and ``signoff/kamfe_schematic.toml``
+   * - 21, ENC signed on the extracted core though bound to the schematic
+     - designed decoupling of ``vgf`` and ``f0_drain``; the ENC and the offset sigma judged on the schematic as well
+     - ``signoff/kamfe_schematic.toml`` (no layout key): rows enc_5pf, enc_10pf, enc_5pf_margin and offset_sigma
+   * - 22, one supply and one ground
+     - input ground ``vssi``, analog ``vdda``/``vssa`` and switching ``vddd``/``vssd``; the detector returns to ``vssi``
+     - ``bench/rails.sp``: own rows rails_vdda, rails_vssa, rails_vddd and rails_vssd at every corner
+   * - 23, servo class-AB idle not controlled
+     - idle held near 0.3 nA by saturated devices
+     - ``bench/cspa.sp``: own rows servo_idle_low and servo_idle_high
+   * - 24, fast-mode switch leaks into the hold node
+     - the switched current spills to a diode while ``settle`` is low
+     - ``bench/cspa.sp``: own row mf_dc_current
+   * - 25, servo integrator at its floor at fast
+     - every nanoampere node of the servo 4 Ut or more from its rail
+     - ``bench/cspa.sp``: own rows servo_headroom (100 mV, from a transient) and mf_dc_current
+   * - 26, drawn input in three pieces
+     - pins side by side at one edge beside M1
+     - the redrawn core, with an own check of the pin spacing (next issue of work, not built yet)
+   * - 27, M1 not drawn for isolation
+     - M1 and its cascode in one array with dummies and a closed ring, the replica as its end finger
+     - the redrawn core (not built yet)
+   * - 28, fill may land beside the matched arrays
+     - nofill over the matched arrays, M1 and the input
+     - the redrawn core (not built yet)
+   * - 29, one via stack per rail
+     - via arrays at both ends of every rail, rails sized for 1 mV
+     - the redrawn core (not built yet)
+   * - 30, the core's script is a channel router
+     - rewritten by hand with explicit wires
+     - the redrawn core (not built yet)
+   * - 31, tail reference drift unbounded
+     - the drift of the no-charge reference is judged
+     - ``bench/tail.sp``: own row reference_drift at every corner
+   * - 32, threshold not set for 13 fC at each corner
+     - the channel command sets ``vth`` at the level of the corner's own 13 fC pulse
+     - ``bench/channel.py`` prints threshold_mv and threshold_fc_typical at every corner
+   * - 33, model's amplifier parameters fitted on the whole chain
+     - the gains and poles from runs of the amplifiers alone
+     - ``bench/model.py`` (see ``signoff/pending``)
+   * - 34, core area
+     - half the area or less, MIM over devices
+     - ``kamfe_core.area_um2`` after the redrawn core (not built yet)
+   * - 35, trim search accepts a dead state
+     - each search run starts with ``settle`` high after the operating point and loads its code inside it; a pulse under half its expected height or outside 0.5 to 2 us stops the deck
+     - ``bench/trim_search.inc`` in every deck that depends on the pulse shape; own row trim_codes_equal from the channel command at every corner
+   * - 36, ``vssa`` and ``vssd`` share the substrate
+     - the substrate tapped from ``vssi`` only, which is also the channel's substrate pin
+     - LVS of the drawn core in ``signoff/kamfe_core.toml``; ``bench/rails.sp``
+   * - 37, a ground step row that cancels its own term
+     - ``vssa`` stepped with ``vssi`` and the detector's return held
+     - ``bench/rails.sp``, which also prints the input ground's own step for the datasheet
+   * - 38, ENC budget taken from the wrong netlist
+     - budget from the schematic over the whole band, every lever of the plan
+     - own row enc_5pf_margin (700 e) on both netlists
+   * - 39, a slower VR2 filter breaks start-up
+     - the filter resistor bypassed while ``settle`` is high
+     - ``bench/startup.sp``, rows startup_baseline_error and startup_baseline_error_reversed
+   * - 40, capacitor area beyond the kit's recommendation
+     - filters to MOS gate capacitance where the leakage allows, MIM area printed
+     - the redrawn core and the drawn channel (not built yet)
+
 Found while designing
 ---------------------
 

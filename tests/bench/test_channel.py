@@ -24,7 +24,8 @@ FAKE_NGSPICE = textwrap.dedent("""\
     """)
 
 
-def run(trim="trim.log", high="hits_four.log", low="hits_none.log", status=0):
+def run(trim="trim.log", high="hits_four.log", low="hits_none.log", status=0,
+        trim_sourced=None, leakage=None):
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
         fake = folder / "bin" / "ngspice"
@@ -38,10 +39,13 @@ def run(trim="trim.log", high="hits_four.log", low="hits_none.log", status=0):
                            SIGNOFF_HEADER=str(folder / "header.spice"),
                            SIGNOFF_NETLIST=str(folder / "cells.spice"),
                            SIGNOFF_DIR=str(folder),
-                           CASE_TRIM=str(CASES / trim),
+                           CASE_TRIM_DRAWN=str(CASES / trim),
+                           CASE_TRIM_SOURCED=str(CASES / (trim_sourced or trim)),
                            CASE_CASE_19P5FC=str(CASES / high),
                            CASE_CASE_6P5FC=str(CASES / low),
                            CASE_STATUS=str(status))
+        environment.update({f"SIGNOFF_{name.upper()}": value
+                            for name, value in (leakage or {}).items()})
         result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
                                 capture_output=True, text=True)
         decks = {path.name: path.read_text() for path in folder.glob("*.sp")}
@@ -71,6 +75,68 @@ class ChannelBench(unittest.TestCase):
         self.assertRegex(decks["case_19p5fc.sp"], r"(?m)^\.param .*\bcode=2\b.*\blevel=0\.195\b")
         self.assertRegex(decks["case_6p5fc.sp"], r"(?m)^\.param .*\bcode=2\b.*\blevel=0\.065\b")
         self.assertNotIn("$ROOT", decks["case_6p5fc.sp"])
+
+    def test_threshold_at_the_13fc_level(self):
+        # 150.2 mV of baseline and 64.1 mV of pulse: 214.3 mV, 13.08 fC at 4.90 mV/fC
+        result, decks = run()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figure(result.stdout, "threshold_mv"), 214.3)
+        self.assertAlmostEqual(figure(result.stdout, "threshold_fc_typical"), 13.082, places=3)
+        for name in ("case_19p5fc.sp", "case_6p5fc.sp"):
+            self.assertRegex(decks[name], r"(?m)^\.param .*\bthreshold=0\.214300\b")
+
+    def test_searches_run_both_ways(self):
+        _, decks = run()
+        self.assertRegex(decks["trim_drawn.sp"], r"(?m)^\.param .*\bdrawn=5n\b.*\bsourced=1e-21\b")
+        self.assertRegex(decks["trim_sourced.sp"], r"(?m)^\.param .*\bdrawn=1e-21\b.*\bsourced=5n\b")
+
+    def test_codes_that_differ_either_way(self):
+        # drawn finds 2 at 64.1 mV, sourced 3 at 60.0 mV: each case runs on its own search
+        result, decks = run(trim_sourced="trim_sourced.log")
+        self.assertEqual(figure(result.stdout, "trim_codes_equal"), 0)
+        self.assertEqual(figure(result.stdout, "trim_code"), 2)
+        self.assertAlmostEqual(figure(result.stdout, "threshold_mv"), 214.3)
+        result, decks = run(trim_sourced="trim_sourced.log",
+                            leakage={"drawn": "1e-21", "sourced": "5n"})
+        self.assertEqual(figure(result.stdout, "trim_codes_equal"), 0)
+        self.assertEqual(figure(result.stdout, "trim_code"), 3)
+        self.assertAlmostEqual(figure(result.stdout, "threshold_mv"), 209.0)
+        self.assertRegex(decks["case_19p5fc.sp"], r"(?m)^\.param .*\bcode=3\b")
+        result, _ = run(trim="trim_sourced.log", trim_sourced="trim.log")
+        self.assertEqual(figure(result.stdout, "trim_codes_equal"), 0)
+        self.assertEqual(figure(result.stdout, "trim_code"), 3)
+
+    def test_equal_codes(self):
+        result, _ = run()
+        self.assertEqual(figure(result.stdout, "trim_codes_equal"), 1)
+        self.assertEqual(figure(result.stdout, "trim_code_drawn"), 2)
+        self.assertEqual(figure(result.stdout, "trim_code_sourced"), 2)
+
+    def test_refused_search_fails(self):
+        for way in ("trim", "trim_sourced"):
+            result, _ = run(**{way: "trim_refused.log"})
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIsNone(figure(result.stdout, "hits_19p5fc"))
+
+    def test_missing_height_fails(self):
+        result, _ = run(trim_sourced="trim_no_height.log")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("trim_height_mv", result.stderr)
+
+    def test_direction(self):
+        self.assertEqual(channel.direction({}), "drawn")
+        self.assertEqual(channel.direction({"drawn": "5n", "sourced": "1e-21"}), "drawn")
+        self.assertEqual(channel.direction({"drawn": "1e-21", "sourced": "5n"}), "sourced")
+        for leakage in ({"drawn": "5n", "sourced": "5n"}, {"drawn": "five", "sourced": "1e-21"}):
+            with self.assertRaises(channel.BenchError):
+                channel.direction(leakage)
+
+    def test_spice_numbers(self):
+        self.assertEqual(channel.spice_number("5n"), 5e-9)
+        self.assertEqual(channel.spice_number("10meg"), 1e7)
+        self.assertEqual(channel.spice_number("1e-21"), 1e-21)
+        with self.assertRaises(channel.BenchError):
+            channel.spice_number("5 nA")
 
     def test_lowest_shaper_output_either_case(self):
         # 40 and 90 mV, then 95 and 30 mV: the lower is reported each time
