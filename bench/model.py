@@ -59,6 +59,9 @@ def read_table(path, columns, minimum_rows=10):
 
 def complex_columns(rows, count):
     """Frequency and `count` complex responses from a wrdata file of complex vectors."""
+    short = [row for row in rows if len(row) < 3 * count]
+    if short:
+        raise BenchError(f"{len(short[0])} columns where {count} complex responses need {3 * count}")
     frequencies = [row[0] for row in rows]
     responses = [[complex(row[3 * index + 1], row[3 * index + 2]) for row in rows]
                  for index in range(count)]
@@ -352,19 +355,42 @@ def peak_error_pct(model_mv, transistor_mv):
 
 # Parameters
 
-def parameters(chain, ac_normal, ac_fast, blocks, temperature, code):
-    """The model's parameters from the block simulations, in the model's names and SI units."""
+def charge_ratio(charges):
+    """Charge into vg2 over the detector's charge at the smallest step; charges holds
+    (step in fC, charge into vg2 in fC)."""
+    step, charge = min(charges)
+    if step <= 0 or charge <= 0:
+        raise BenchError(f"{charge:g} fC into vg2 at {step:g} fC")
+    return charge / step
+
+
+def block_responses(ac_blocks, charges):
+    """The real-pole amplifier's response per ampere of detector current and the shaper's
+    gain, from the two amplifiers run alone. The core passes the charge ratio times the
+    detector's charge into vg2, in the same sense as the bench's current into vg2."""
+    frequencies, (pz_block, shaper_response) = complex_columns(ac_blocks, 2)
+    ratio = charge_ratio(charges)
+    return frequencies, [value * ratio for value in pz_block], shaper_response
+
+
+def parameters(chain, ac_normal, ac_fast, ac_blocks, blocks, temperature, code):
+    """The model's parameters from the block simulations, in the model's names and SI units.
+    The amplifiers' gains and poles come from their runs alone; the chain gives Cf and the
+    restorer's high-pass around the shaper."""
     thermal_voltage = thermal(temperature)
-    frequencies, (out_response, pz_response, shaper_response) = complex_columns(ac_normal, 3)
+    frequencies, (out_response, _, chain_shaper_response) = complex_columns(ac_normal, 3)
     fast_frequencies, (fast_response,) = complex_columns(ac_fast, 1)
+    block_frequencies, pz_response, shaper_response = block_responses(ac_blocks,
+                                                                      blocks["vg2_charges"])
 
     # A positive charge on the bench capacitor is the opposite of the detector's signal.
     cf = fit_capacitance(frequencies, [-value for value in out_response])
-    pz_response = [-value for value in pz_response]
-    weights = pulse_weights(frequencies, pz_response, shaper_response)
-    pz_gain, pz_a, pz_b = fit_two_poles(frequencies, pz_response, 20e3, 2e6, weights)
-    shaper_gain, shaper_a, shaper_b = fit_two_poles(frequencies, shaper_response, 20e3, 2e6, weights)
-    blr_tau = fit_highpass(frequencies, shaper_response, shaper_gain, shaper_a, shaper_b, 10, 2e3)
+    weights = pulse_weights(block_frequencies, pz_response, shaper_response)
+    pz_gain, pz_a, pz_b = fit_two_poles(block_frequencies, pz_response, 20e3, 2e6, weights)
+    shaper_gain, shaper_a, shaper_b = fit_two_poles(block_frequencies, shaper_response, 20e3, 2e6,
+                                                    weights)
+    blr_tau = fit_highpass(frequencies, chain_shaper_response, shaper_gain, shaper_a, shaper_b,
+                           10, 2e3)
     blr_fast_tau = fit_highpass(fast_frequencies, fast_response, shaper_gain, shaper_a, shaper_b,
                                 10, 200e3)
     f0, residual = mf_saturation(blocks["vg2"], blocks["out_level_mv"] * 1e-3,
@@ -427,20 +453,25 @@ def model_peak(folder, params, code, charge):
 
 
 def simulate(root, header, netlist, folder, thermal_voltage):
-    """Figures of the four decks, two ngspice processes at a time, the longest first."""
-    names = ["peaks", "chain", "blocks", "core"]
+    """Figures of the four decks, two ngspice processes at a time, the longest first. The
+    blocks run at the die's code, so they start once the chain's search has found it."""
+    names = ["peaks", "chain", "core", "blocks"]
     values = {"core": {"thermal": f"{thermal_voltage:.6g}"}}
-    decks = {name: compose(root / f"bench/model_{name}.sp", header, netlist, root,
-                           values.get(name, {}))
-             for name in names}
     waiting = list(names)
     running = {}
     found = {}
     try:
         while waiting or running:
-            while waiting and len(running) < 2:
-                name = waiting.pop(0)
-                running[name] = start_ngspice(decks[name], folder, name)
+            ready = [name for name in waiting if name != "blocks" or "chain" in found]
+            while ready and len(running) < 2:
+                name = ready.pop(0)
+                waiting.remove(name)
+                if name == "blocks":
+                    code = require(found["chain"], ["trim_code"], "chain")["trim_code"]
+                    values["blocks"] = {"code": int(code)}
+                deck = compose(root / f"bench/model_{name}.sp", header, netlist, root,
+                               values.get(name, {}))
+                running[name] = start_ngspice(deck, folder, name)
             finished = [name for name, (process, _) in running.items() if process.poll() is not None]
             if not finished:
                 time.sleep(1)
@@ -473,7 +504,8 @@ def evaluate(root, folder, corner, temperature, supply, found):
     blocks["vg2"] = read_table(folder / "model_vg2_sweep.txt", 2, minimum_rows=5)
     blocks["disc_offset_v"] = trip_point(read_table(folder / "model_disc_sweep.txt", 4), supply)
     values = parameters(chain, read_table(folder / "model_ac_normal.txt", 9),
-                        read_table(folder / "model_ac_fast.txt", 3), blocks, temperature, code)
+                        read_table(folder / "model_ac_fast.txt", 3),
+                        read_table(folder / "model_ac_blocks.txt", 6), blocks, temperature, code)
 
     params = folder / "model.params"
     write_parameters(params, values, f"generated by python3 bench/model.py at {corner}")

@@ -1,7 +1,7 @@
-* kamfe model: swing of the two amplifiers, the discriminator and the injector, each block alone
+* kamfe model: gain, poles and swing of the two amplifiers, the discriminator and the injector, each block alone
 .include ../spice/kamfe_pzamp.spice
 .include ../spice/kamfe_shaper.spice
-.param threshold=0.215
+.param threshold=0.215 code=3
 .csparam threshold={threshold}
 .csparam supply={vdd}
 
@@ -18,11 +18,13 @@ xbias_s iref_s vr2_s ibias_core_s ibias_pzamp_s ibias_shaper_s ibias_blr_s ibias
 cw_vr2 vr2 vss 5f
 cw_vr2_s vr2_s vss 5f
 
-* trim code 3, which no DC level depends on
-vtrim_high trim_high_far 0 {vdd}
-rtrim_high trim_high_far trim_high 1k
-vtrim_low trim_low_far 0 0
-rtrim_low trim_low_far trim_low 1k
+* the die's trim code, which sets the amplifiers' poles and no DC level
+vtrim2 trim2_far 0 {vdd*floor(code/4)}
+vtrim1 trim1_far 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0_far 0 {vdd*(code-2*floor(code/2))}
+rtrim2 trim2_far trim2 1k
+rtrim1 trim1_far trim1 1k
+rtrim0 trim0_far trim0 1k
 
 * hold level of the shaper, set from VR2 before the sweeps
 vhold_source vhold_far 0 0.395
@@ -33,16 +35,19 @@ rhold_source_s vhold_far_s vhold_s 10k
 chold_decouple_s vhold_s 0 10n
 
 * real-pole amplifier, loaded by the shaper, with a current into vg2
-ipz 0 vg2_p 0
-xpzamp vg2_p pzout_p pzout_p vr2 trim_low trim_high trim_high ibias_pzamp vdd vss kamfe_pzamp
-xshaper_p pzout_p shout_p shout_p vhold trim_low trim_high trim_high ibias_shaper vdd vss kamfe_shaper
+* The 2 pF of the Cpz array return to out, held here at its rest level.
+ipz 0 vg2_p 0 ac 1
+xcpz vg2_p out_stand cap_cmim w=36.46u l=36.46u
+vout_stand out_stand 0 0.35
+xpzamp vg2_p pzout_p pzout_p vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
+xshaper_p pzout_p shout_p shout_p vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
 cw_pzout_p pzout_p vss 5f
 cw_shout_p shout_p vss 10f
 
 * shaper driven from a source in place of pzout
-vpz_source pz_far 0 0.45
+vpz_source pz_far 0 dc 0.45 ac 1
 rpz_source pz_far pzout_s 50
-xshaper_s pzout_s shout_s shout_s vhold_s trim_low trim_high trim_high ibias_shaper_s vdd vss kamfe_shaper
+xshaper_s pzout_s shout_s shout_s vhold_s trim2 trim1 trim0 ibias_shaper_s vdd vss kamfe_shaper
 cw_shout_s shout_s vss 10f
 
 * discriminator, its input from a source with 10 ns edges
@@ -75,6 +80,14 @@ let vr2_level = v(vr2)
 echo "vr2_v = $&vr2_level"
 alter vhold_source dc = $&hold_level
 alter vhold_source_s dc = $&hold_level
+
+* real-pole amplifier's transimpedance and the shaper's gain, on the chain's frequencies
+* The injector's AC source drives only the injector, so the three responses stay apart.
+ac dec 20 10 10meg
+let pz_block = v(pzout_p)
+let shaper_block = v(shout_s) / v(pzout_s)
+wrdata model_ac_blocks.txt pz_block shaper_block
+setplot $rest
 
 * real-pole amplifier's swing, pzout against the current into vg2
 dc ipz -2.5u 1.5u 5n

@@ -46,7 +46,8 @@ wrdata model_ac_fast.txt shaper_response
 destroy all
 alter vsettle dc = 0
 
-* rms noise at shout, 5 nA drawn from the input and then sourced into it
+* rms noise at shout from 1 Hz to 10 GHz, as the noise bench integrates it, 5 nA drawn
+* from the input and then sourced into it
 set sqrnoise
 let noise_worst = 0
 foreach direction 1 2
@@ -57,7 +58,7 @@ foreach direction 1 2
     alterparam sourced = 5n
   end
   reset
-  noise v(shout) vcharge dec 20 100 100meg 1
+  noise v(shout) vcharge dec 20 1 10g 1
   let noise_mv = sqrt(onoise_total) * 1e3
   echo "noise_{$direction}_mv = $&noise_mv"
   if noise_mv > noise_worst

@@ -161,6 +161,24 @@ class SweepTest(unittest.TestCase):
         with self.assertRaises(BenchError):
             model.cspa_swing([(charge, charge * 4.0) for charge in (13, 66, 100, 150, 200, 300)], 0.5e-12)
 
+    def test_charge_ratio_from_the_smallest_step(self):
+        # 52.6 fC into vg2 at 13 fC, in any order of the steps
+        self.assertAlmostEqual(model.charge_ratio([(66, 250.0), (13, 52.6)]), 52.6 / 13)
+        self.assertAlmostEqual(model.charge_ratio([(13, 52.6), (66, 250.0)]), 52.6 / 13)
+        with self.assertRaises(BenchError):
+            model.charge_ratio([(13, -52.6), (66, 250.0)])
+
+    def test_block_responses(self):
+        # 500 kOhm of inverting transimpedance and a shaper gain of 4.6, both flat
+        rows = [[10.0 * 10 ** (k / 20), -5e5, 0.0, 10.0 * 10 ** (k / 20), 4.6, 0.0]
+                for k in range(120)]
+        frequencies, pz, shaper = model.block_responses(rows, [(13, 52.0)])
+        self.assertEqual(len(frequencies), 120)
+        self.assertAlmostEqual(pz[0].real / -2e6, 1)
+        self.assertAlmostEqual(shaper[-1].real, 4.6)
+        with self.assertRaises(BenchError):
+            model.block_responses([row[:3] for row in rows], [(13, 52.0)])
+
     def test_mf_saturation(self):
         thermal = 0.02585
         out, vr2, f0, dibl = 0.2, 0.45, 1.7e-9, 0.2
