@@ -52,7 +52,7 @@ The N units of Mpz and Cpz hand N times the charge that the CSPA passes to ``vg2
 
 The charge that the CSPA cannot pass at the top of its swing is dropped, so the model's peak is right and its tail after such a charge is not.
 
-The real-pole amplifier is a transresistance R with its own pole and the lag of the CSPA and the two OTAs, and the shaper is a gain G with its two poles::
+The real-pole amplifier is a transresistance R with its own pole and the lag of its OTA, and the shaper is a gain G with its two poles::
 
     b_pz p'' + a_pz p' + p = R i          (pzout = VR2 - L_pz(p))
     b_sh y'' + a_sh y' + y = G L_pz(p)
@@ -99,15 +99,15 @@ Parameters
      - 0.0056
    * - ``pz_gain_ohm``, ``pz_a_s``, ``pz_b_s2``
      - R, a_pz, b_pz
-     - ``pzout`` over the input's charge current, AC of the whole channel, 20 kHz to 2 MHz
+     - ``pzout`` over a current into ``vg2``, the real-pole amplifier alone with a 2 pF stand-in for Cpz and loaded by the shaper, at the die's code, times the core's charge into ``vg2`` over 13 fC (``bench/model_blocks.sp``, ``bench/model_core.sp``), 20 kHz to 2 MHz
      - 1.800 MOhm, 504.2 ns, 0.0371 us2
    * - ``shaper_gain``, ``shaper_a_s``, ``shaper_b_s2``
      - G, a_sh, b_sh
-     - ``shout`` over ``pzout``, the same AC, 20 kHz to 2 MHz
+     - ``shout`` over its input, the shaper alone driven through 50 Ohm with its hold level from a source, at the die's code, 20 kHz to 2 MHz
      - 4.530, 918.0 ns, 0.2273 us2
    * - ``blr_tau_s``, ``blr_fast_tau_s``
      - tau_blr
-     - the high-pass left in ``shout`` over ``pzout`` below 2 kHz (normal) and 200 kHz (``settle`` high), the same AC
+     - the high-pass left in ``shout`` over ``pzout`` below 2 kHz (normal) and 200 kHz (``settle`` high), AC of the whole channel
      - 498 us, 11.4 us
    * - ``baseline_offset_v``
      - offset
@@ -135,7 +135,7 @@ Parameters
      - 101.4 fF
    * - ``noise_v``
      - sigma
-     - rms at ``shout`` from .noise of the whole channel, 100 Hz to 100 MHz, the worse of 5 nA drawn and sourced
+     - rms at ``shout`` from .noise of the whole channel, 1 Hz to 10 GHz, the worse of 5 nA drawn and sourced
      - 0.551 mV
    * - ``cspa_swing_v``, ``cspa_knee``
      - S, k
@@ -147,7 +147,7 @@ Each fit of the AC data is a least-squares fit of the stage's inverse response, 
 Bench
 -----
 
-``bench/model.py`` is the ``model`` bench of the signoff configuration. At the run's corner it runs four decks, two ngspice processes at a time: ``bench/model_chain.sp`` (trim search, operating point, AC in both restorer modes, .noise in both leakage directions), ``bench/model_peaks.sp`` (trim search and the shaper peak at 13, 33 and 66 fC from the bench capacitor at 5 pF, 11 us each), ``bench/model_blocks.sp`` (the amplifiers' DC sweeps, the discriminator and the injector, each block alone) and ``bench/model_core.sp`` (the core's current into ``vg2`` and its charge steps). The channel decks start from the settled operating point and put the charge 5 us into each record. It writes the parameters to ``model.params`` in its run folder, and at tt, when ``make model-params`` asks for it, also to ``model/typical.params``. It then runs the model at the three charges and prints ``peak_error_13fc_pct`` and its neighbours as the absolute difference from the transistors in % of the transistors' peak, with the signed difference beside them.
+``bench/model.py`` is the ``model`` bench of the signoff configuration. At the run's corner it runs four decks, two ngspice processes at a time: ``bench/model_chain.sp`` (trim search, operating point, AC in both restorer modes, .noise in both leakage directions), ``bench/model_peaks.sp`` (trim search and the shaper peak at 13, 33 and 66 fC from the bench capacitor at 5 pF, 11 us each), ``bench/model_blocks.sp`` (the amplifiers' AC and DC sweeps at the die's code, the discriminator and the injector, each block alone, started once the chain's search has found the code) and ``bench/model_core.sp`` (the core's current into ``vg2`` and its charge steps). The channel decks start from the settled operating point and put the charge 5 us into each record. It writes the parameters to ``model.params`` in its run folder, and at tt, when ``make model-params`` asks for it, also to ``model/typical.params``. It then runs the model at the three charges and prints ``peak_error_13fc_pct`` and its neighbours as the absolute difference from the transistors in % of the transistors' peak, with the signed difference beside them.
 
 The S-curve fires 40 strobes at each of 25 injector levels through the sequencer (period 100, width 50, window 1 to 95 cycles at 10 MHz), 1000 events in all, with noise and seed 1, at the bench's 215 mV threshold. The levels span 4 sigma either side of the charge whose noiseless peak meets the threshold. The hit fractions are fitted with a normal distribution by probit maximum likelihood, and the bench prints ``scurve_50pct_fc`` and ``scurve_width_fc``, the 10 to 90 % width, 2.563 sigma. With 1000 events the width itself scatters by about 10 % from one noise sequence to another: at typical, two sequences gave 0.269 and 0.308 fC.
 
