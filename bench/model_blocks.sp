@@ -80,6 +80,10 @@ let vr2_level = v(vr2)
 echo "vr2_v = $&vr2_level"
 alter vhold_source dc = $&hold_level
 alter vhold_source_s dc = $&hold_level
+* The shaper's input rests at VR2, as pzout does in the channel: at a fixed 0.45 V the
+* shaper alone sat 4.6 times the difference off its hold level and read a gain of 1.2.
+let pz_level = v(vr2_s)
+alter vpz_source dc = $&pz_level
 
 * real-pole amplifier's transimpedance and the shaper's gain, on the chain's frequencies
 * The injector's AC source drives only the injector, so the three responses stay apart.
