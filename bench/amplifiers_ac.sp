@@ -14,8 +14,11 @@
 * keeps every load and parasitic of the loop in place. An inductor break inside copies of
 * the cells gave the same margins within 1.5 degrees.
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 vtrim2 trim2_far 0 {vdd*floor(code/4)}
 vtrim1 trim1_far 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -26,12 +29,12 @@ rtrim0 trim0_far trim0 1k
 vsettle settle_far 0 0
 rsettle settle_far settle 1k
 
-ipzamp vdd ibias_pzamp 5u
-rpzamp vdd ibias_pzamp 10meg
-ishaper vdd ibias_shaper 5u
-rshaper vdd ibias_shaper 10meg
-iblr vdd ibias_blr 1u
-rblr vdd ibias_blr 10meg
+ipzamp vdda ibias_pzamp 5u
+rpzamp vdda ibias_pzamp 10meg
+ishaper vdda ibias_shaper 5u
+rshaper vdda ibias_shaper 10meg
+iblr vdda ibias_blr 1u
+rblr vdda ibias_blr 10meg
 
 * references, VR2 carrying the pole-zero amplifier's test signal
 vr2_source vr2_far 0 dc 0.45 ac {ac_vr2}
@@ -48,9 +51,9 @@ rplate plate_far plate 50
 idc 0 vg2 0
 rdc vg2 0 1g
 
-xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
-xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
-xblr shout vblr vhold settle ibias_blr vdd vss kamfe_blr
+xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+xblr shout vblr vhold settle ibias_blr vdda vssa vddd vssd vssi kamfe_blr
 cdisc shout 0 50f
 
 * shaper test signal, a current into the restorer's hold node

@@ -11,8 +11,11 @@
 * is the settled baseline. Each has a 2 pF Cpz stand-in stepped by 26 mV (four times 13 fC on
 * the core's 0.5 pF) and a 50 fF stand-in of the discriminator's input.
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 vsettle settle_far 0 0
 rsettle settle_far settle 1k
 
@@ -23,12 +26,12 @@ vtrim0_0 trim0_far_0 0 0
 rtrim2_0 trim2_far_0 trim2_0 1k
 rtrim1_0 trim1_far_0 trim1_0 1k
 rtrim0_0 trim0_far_0 trim0_0 1k
-ipzamp_0 vdd ibias_pzamp_0 5u
-rpzamp_0 vdd ibias_pzamp_0 10meg
-ishaper_0 vdd ibias_shaper_0 5u
-rshaper_0 vdd ibias_shaper_0 10meg
-iblr_0 vdd ibias_blr_0 1u
-rblr_0 vdd ibias_blr_0 10meg
+ipzamp_0 vdda ibias_pzamp_0 5u
+rpzamp_0 vdda ibias_pzamp_0 10meg
+ishaper_0 vdda ibias_shaper_0 5u
+rshaper_0 vdda ibias_shaper_0 10meg
+iblr_0 vdda ibias_blr_0 1u
+rblr_0 vdda ibias_blr_0 10meg
 vr2_source_0 vr2_far_0 0 0.45
 rr2_source_0 vr2_far_0 vr2_0 10k
 cr2_decouple_0 vr2_0 0 10n
@@ -38,9 +41,9 @@ cblr_decouple_0 vblr_0 0 10n
 xcpz_0 vg2_0 plate_0 cap_cmim w=36.46u l=36.46u
 vplate_0 plate_far_0 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_0 plate_far_0 plate_0 50
-xpzamp_0 vg2_0 pzout_0 pzout_0 vr2_0 trim2_0 trim1_0 trim0_0 ibias_pzamp_0 vdd vss kamfe_pzamp
-xshaper_0 pzout_0 shout_0 shout_0 vhold_0 trim2_0 trim1_0 trim0_0 ibias_shaper_0 vdd vss kamfe_shaper
-xblr_0 shout_0 vblr_0 vhold_0 settle ibias_blr_0 vdd vss kamfe_blr
+xpzamp_0 vg2_0 pzout_0 pzout_0 vr2_0 trim2_0 trim1_0 trim0_0 ibias_pzamp_0 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_0 pzout_0 shout_0 shout_0 vhold_0 trim2_0 trim1_0 trim0_0 ibias_shaper_0 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_0 shout_0 vblr_0 vhold_0 settle ibias_blr_0 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_0 shout_0 0 50f
 
 * code 1
@@ -50,12 +53,12 @@ vtrim0_1 trim0_far_1 0 {vdd}
 rtrim2_1 trim2_far_1 trim2_1 1k
 rtrim1_1 trim1_far_1 trim1_1 1k
 rtrim0_1 trim0_far_1 trim0_1 1k
-ipzamp_1 vdd ibias_pzamp_1 5u
-rpzamp_1 vdd ibias_pzamp_1 10meg
-ishaper_1 vdd ibias_shaper_1 5u
-rshaper_1 vdd ibias_shaper_1 10meg
-iblr_1 vdd ibias_blr_1 1u
-rblr_1 vdd ibias_blr_1 10meg
+ipzamp_1 vdda ibias_pzamp_1 5u
+rpzamp_1 vdda ibias_pzamp_1 10meg
+ishaper_1 vdda ibias_shaper_1 5u
+rshaper_1 vdda ibias_shaper_1 10meg
+iblr_1 vdda ibias_blr_1 1u
+rblr_1 vdda ibias_blr_1 10meg
 vr2_source_1 vr2_far_1 0 0.45
 rr2_source_1 vr2_far_1 vr2_1 10k
 cr2_decouple_1 vr2_1 0 10n
@@ -65,9 +68,9 @@ cblr_decouple_1 vblr_1 0 10n
 xcpz_1 vg2_1 plate_1 cap_cmim w=36.46u l=36.46u
 vplate_1 plate_far_1 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_1 plate_far_1 plate_1 50
-xpzamp_1 vg2_1 pzout_1 pzout_1 vr2_1 trim2_1 trim1_1 trim0_1 ibias_pzamp_1 vdd vss kamfe_pzamp
-xshaper_1 pzout_1 shout_1 shout_1 vhold_1 trim2_1 trim1_1 trim0_1 ibias_shaper_1 vdd vss kamfe_shaper
-xblr_1 shout_1 vblr_1 vhold_1 settle ibias_blr_1 vdd vss kamfe_blr
+xpzamp_1 vg2_1 pzout_1 pzout_1 vr2_1 trim2_1 trim1_1 trim0_1 ibias_pzamp_1 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_1 pzout_1 shout_1 shout_1 vhold_1 trim2_1 trim1_1 trim0_1 ibias_shaper_1 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_1 shout_1 vblr_1 vhold_1 settle ibias_blr_1 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_1 shout_1 0 50f
 
 * code 2
@@ -77,12 +80,12 @@ vtrim0_2 trim0_far_2 0 0
 rtrim2_2 trim2_far_2 trim2_2 1k
 rtrim1_2 trim1_far_2 trim1_2 1k
 rtrim0_2 trim0_far_2 trim0_2 1k
-ipzamp_2 vdd ibias_pzamp_2 5u
-rpzamp_2 vdd ibias_pzamp_2 10meg
-ishaper_2 vdd ibias_shaper_2 5u
-rshaper_2 vdd ibias_shaper_2 10meg
-iblr_2 vdd ibias_blr_2 1u
-rblr_2 vdd ibias_blr_2 10meg
+ipzamp_2 vdda ibias_pzamp_2 5u
+rpzamp_2 vdda ibias_pzamp_2 10meg
+ishaper_2 vdda ibias_shaper_2 5u
+rshaper_2 vdda ibias_shaper_2 10meg
+iblr_2 vdda ibias_blr_2 1u
+rblr_2 vdda ibias_blr_2 10meg
 vr2_source_2 vr2_far_2 0 0.45
 rr2_source_2 vr2_far_2 vr2_2 10k
 cr2_decouple_2 vr2_2 0 10n
@@ -92,9 +95,9 @@ cblr_decouple_2 vblr_2 0 10n
 xcpz_2 vg2_2 plate_2 cap_cmim w=36.46u l=36.46u
 vplate_2 plate_far_2 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_2 plate_far_2 plate_2 50
-xpzamp_2 vg2_2 pzout_2 pzout_2 vr2_2 trim2_2 trim1_2 trim0_2 ibias_pzamp_2 vdd vss kamfe_pzamp
-xshaper_2 pzout_2 shout_2 shout_2 vhold_2 trim2_2 trim1_2 trim0_2 ibias_shaper_2 vdd vss kamfe_shaper
-xblr_2 shout_2 vblr_2 vhold_2 settle ibias_blr_2 vdd vss kamfe_blr
+xpzamp_2 vg2_2 pzout_2 pzout_2 vr2_2 trim2_2 trim1_2 trim0_2 ibias_pzamp_2 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_2 pzout_2 shout_2 shout_2 vhold_2 trim2_2 trim1_2 trim0_2 ibias_shaper_2 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_2 shout_2 vblr_2 vhold_2 settle ibias_blr_2 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_2 shout_2 0 50f
 
 * code 3
@@ -104,12 +107,12 @@ vtrim0_3 trim0_far_3 0 {vdd}
 rtrim2_3 trim2_far_3 trim2_3 1k
 rtrim1_3 trim1_far_3 trim1_3 1k
 rtrim0_3 trim0_far_3 trim0_3 1k
-ipzamp_3 vdd ibias_pzamp_3 5u
-rpzamp_3 vdd ibias_pzamp_3 10meg
-ishaper_3 vdd ibias_shaper_3 5u
-rshaper_3 vdd ibias_shaper_3 10meg
-iblr_3 vdd ibias_blr_3 1u
-rblr_3 vdd ibias_blr_3 10meg
+ipzamp_3 vdda ibias_pzamp_3 5u
+rpzamp_3 vdda ibias_pzamp_3 10meg
+ishaper_3 vdda ibias_shaper_3 5u
+rshaper_3 vdda ibias_shaper_3 10meg
+iblr_3 vdda ibias_blr_3 1u
+rblr_3 vdda ibias_blr_3 10meg
 vr2_source_3 vr2_far_3 0 0.45
 rr2_source_3 vr2_far_3 vr2_3 10k
 cr2_decouple_3 vr2_3 0 10n
@@ -119,9 +122,9 @@ cblr_decouple_3 vblr_3 0 10n
 xcpz_3 vg2_3 plate_3 cap_cmim w=36.46u l=36.46u
 vplate_3 plate_far_3 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_3 plate_far_3 plate_3 50
-xpzamp_3 vg2_3 pzout_3 pzout_3 vr2_3 trim2_3 trim1_3 trim0_3 ibias_pzamp_3 vdd vss kamfe_pzamp
-xshaper_3 pzout_3 shout_3 shout_3 vhold_3 trim2_3 trim1_3 trim0_3 ibias_shaper_3 vdd vss kamfe_shaper
-xblr_3 shout_3 vblr_3 vhold_3 settle ibias_blr_3 vdd vss kamfe_blr
+xpzamp_3 vg2_3 pzout_3 pzout_3 vr2_3 trim2_3 trim1_3 trim0_3 ibias_pzamp_3 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_3 pzout_3 shout_3 shout_3 vhold_3 trim2_3 trim1_3 trim0_3 ibias_shaper_3 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_3 shout_3 vblr_3 vhold_3 settle ibias_blr_3 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_3 shout_3 0 50f
 
 * code 4
@@ -131,12 +134,12 @@ vtrim0_4 trim0_far_4 0 0
 rtrim2_4 trim2_far_4 trim2_4 1k
 rtrim1_4 trim1_far_4 trim1_4 1k
 rtrim0_4 trim0_far_4 trim0_4 1k
-ipzamp_4 vdd ibias_pzamp_4 5u
-rpzamp_4 vdd ibias_pzamp_4 10meg
-ishaper_4 vdd ibias_shaper_4 5u
-rshaper_4 vdd ibias_shaper_4 10meg
-iblr_4 vdd ibias_blr_4 1u
-rblr_4 vdd ibias_blr_4 10meg
+ipzamp_4 vdda ibias_pzamp_4 5u
+rpzamp_4 vdda ibias_pzamp_4 10meg
+ishaper_4 vdda ibias_shaper_4 5u
+rshaper_4 vdda ibias_shaper_4 10meg
+iblr_4 vdda ibias_blr_4 1u
+rblr_4 vdda ibias_blr_4 10meg
 vr2_source_4 vr2_far_4 0 0.45
 rr2_source_4 vr2_far_4 vr2_4 10k
 cr2_decouple_4 vr2_4 0 10n
@@ -146,9 +149,9 @@ cblr_decouple_4 vblr_4 0 10n
 xcpz_4 vg2_4 plate_4 cap_cmim w=36.46u l=36.46u
 vplate_4 plate_far_4 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_4 plate_far_4 plate_4 50
-xpzamp_4 vg2_4 pzout_4 pzout_4 vr2_4 trim2_4 trim1_4 trim0_4 ibias_pzamp_4 vdd vss kamfe_pzamp
-xshaper_4 pzout_4 shout_4 shout_4 vhold_4 trim2_4 trim1_4 trim0_4 ibias_shaper_4 vdd vss kamfe_shaper
-xblr_4 shout_4 vblr_4 vhold_4 settle ibias_blr_4 vdd vss kamfe_blr
+xpzamp_4 vg2_4 pzout_4 pzout_4 vr2_4 trim2_4 trim1_4 trim0_4 ibias_pzamp_4 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_4 pzout_4 shout_4 shout_4 vhold_4 trim2_4 trim1_4 trim0_4 ibias_shaper_4 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_4 shout_4 vblr_4 vhold_4 settle ibias_blr_4 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_4 shout_4 0 50f
 
 * code 5
@@ -158,12 +161,12 @@ vtrim0_5 trim0_far_5 0 {vdd}
 rtrim2_5 trim2_far_5 trim2_5 1k
 rtrim1_5 trim1_far_5 trim1_5 1k
 rtrim0_5 trim0_far_5 trim0_5 1k
-ipzamp_5 vdd ibias_pzamp_5 5u
-rpzamp_5 vdd ibias_pzamp_5 10meg
-ishaper_5 vdd ibias_shaper_5 5u
-rshaper_5 vdd ibias_shaper_5 10meg
-iblr_5 vdd ibias_blr_5 1u
-rblr_5 vdd ibias_blr_5 10meg
+ipzamp_5 vdda ibias_pzamp_5 5u
+rpzamp_5 vdda ibias_pzamp_5 10meg
+ishaper_5 vdda ibias_shaper_5 5u
+rshaper_5 vdda ibias_shaper_5 10meg
+iblr_5 vdda ibias_blr_5 1u
+rblr_5 vdda ibias_blr_5 10meg
 vr2_source_5 vr2_far_5 0 0.45
 rr2_source_5 vr2_far_5 vr2_5 10k
 cr2_decouple_5 vr2_5 0 10n
@@ -173,9 +176,9 @@ cblr_decouple_5 vblr_5 0 10n
 xcpz_5 vg2_5 plate_5 cap_cmim w=36.46u l=36.46u
 vplate_5 plate_far_5 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_5 plate_far_5 plate_5 50
-xpzamp_5 vg2_5 pzout_5 pzout_5 vr2_5 trim2_5 trim1_5 trim0_5 ibias_pzamp_5 vdd vss kamfe_pzamp
-xshaper_5 pzout_5 shout_5 shout_5 vhold_5 trim2_5 trim1_5 trim0_5 ibias_shaper_5 vdd vss kamfe_shaper
-xblr_5 shout_5 vblr_5 vhold_5 settle ibias_blr_5 vdd vss kamfe_blr
+xpzamp_5 vg2_5 pzout_5 pzout_5 vr2_5 trim2_5 trim1_5 trim0_5 ibias_pzamp_5 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_5 pzout_5 shout_5 shout_5 vhold_5 trim2_5 trim1_5 trim0_5 ibias_shaper_5 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_5 shout_5 vblr_5 vhold_5 settle ibias_blr_5 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_5 shout_5 0 50f
 
 * code 6
@@ -185,12 +188,12 @@ vtrim0_6 trim0_far_6 0 0
 rtrim2_6 trim2_far_6 trim2_6 1k
 rtrim1_6 trim1_far_6 trim1_6 1k
 rtrim0_6 trim0_far_6 trim0_6 1k
-ipzamp_6 vdd ibias_pzamp_6 5u
-rpzamp_6 vdd ibias_pzamp_6 10meg
-ishaper_6 vdd ibias_shaper_6 5u
-rshaper_6 vdd ibias_shaper_6 10meg
-iblr_6 vdd ibias_blr_6 1u
-rblr_6 vdd ibias_blr_6 10meg
+ipzamp_6 vdda ibias_pzamp_6 5u
+rpzamp_6 vdda ibias_pzamp_6 10meg
+ishaper_6 vdda ibias_shaper_6 5u
+rshaper_6 vdda ibias_shaper_6 10meg
+iblr_6 vdda ibias_blr_6 1u
+rblr_6 vdda ibias_blr_6 10meg
 vr2_source_6 vr2_far_6 0 0.45
 rr2_source_6 vr2_far_6 vr2_6 10k
 cr2_decouple_6 vr2_6 0 10n
@@ -200,9 +203,9 @@ cblr_decouple_6 vblr_6 0 10n
 xcpz_6 vg2_6 plate_6 cap_cmim w=36.46u l=36.46u
 vplate_6 plate_far_6 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_6 plate_far_6 plate_6 50
-xpzamp_6 vg2_6 pzout_6 pzout_6 vr2_6 trim2_6 trim1_6 trim0_6 ibias_pzamp_6 vdd vss kamfe_pzamp
-xshaper_6 pzout_6 shout_6 shout_6 vhold_6 trim2_6 trim1_6 trim0_6 ibias_shaper_6 vdd vss kamfe_shaper
-xblr_6 shout_6 vblr_6 vhold_6 settle ibias_blr_6 vdd vss kamfe_blr
+xpzamp_6 vg2_6 pzout_6 pzout_6 vr2_6 trim2_6 trim1_6 trim0_6 ibias_pzamp_6 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_6 pzout_6 shout_6 shout_6 vhold_6 trim2_6 trim1_6 trim0_6 ibias_shaper_6 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_6 shout_6 vblr_6 vhold_6 settle ibias_blr_6 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_6 shout_6 0 50f
 
 * code 7
@@ -212,12 +215,12 @@ vtrim0_7 trim0_far_7 0 {vdd}
 rtrim2_7 trim2_far_7 trim2_7 1k
 rtrim1_7 trim1_far_7 trim1_7 1k
 rtrim0_7 trim0_far_7 trim0_7 1k
-ipzamp_7 vdd ibias_pzamp_7 5u
-rpzamp_7 vdd ibias_pzamp_7 10meg
-ishaper_7 vdd ibias_shaper_7 5u
-rshaper_7 vdd ibias_shaper_7 10meg
-iblr_7 vdd ibias_blr_7 1u
-rblr_7 vdd ibias_blr_7 10meg
+ipzamp_7 vdda ibias_pzamp_7 5u
+rpzamp_7 vdda ibias_pzamp_7 10meg
+ishaper_7 vdda ibias_shaper_7 5u
+rshaper_7 vdda ibias_shaper_7 10meg
+iblr_7 vdda ibias_blr_7 1u
+rblr_7 vdda ibias_blr_7 10meg
 vr2_source_7 vr2_far_7 0 0.45
 rr2_source_7 vr2_far_7 vr2_7 10k
 cr2_decouple_7 vr2_7 0 10n
@@ -227,9 +230,9 @@ cblr_decouple_7 vblr_7 0 10n
 xcpz_7 vg2_7 plate_7 cap_cmim w=36.46u l=36.46u
 vplate_7 plate_far_7 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_7 plate_far_7 plate_7 50
-xpzamp_7 vg2_7 pzout_7 pzout_7 vr2_7 trim2_7 trim1_7 trim0_7 ibias_pzamp_7 vdd vss kamfe_pzamp
-xshaper_7 pzout_7 shout_7 shout_7 vhold_7 trim2_7 trim1_7 trim0_7 ibias_shaper_7 vdd vss kamfe_shaper
-xblr_7 shout_7 vblr_7 vhold_7 settle ibias_blr_7 vdd vss kamfe_blr
+xpzamp_7 vg2_7 pzout_7 pzout_7 vr2_7 trim2_7 trim1_7 trim0_7 ibias_pzamp_7 vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_7 pzout_7 shout_7 shout_7 vhold_7 trim2_7 trim1_7 trim0_7 ibias_shaper_7 vdda vssa vddd vssd vssi kamfe_shaper
+xblr_7 shout_7 vblr_7 vhold_7 settle ibias_blr_7 vdda vssa vddd vssd vssi kamfe_blr
 cdisc_7 shout_7 0 50f
 
 .options method=gear reltol=1e-4

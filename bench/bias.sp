@@ -3,13 +3,14 @@
 .param ramp=10u
 
 * supply ramp for the start-up run, held at vdd for the operating point
-vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vground vss 0 0
-vsupply_bias vdd_bias vdd 0
+vsupply vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vground vssa 0 0
+vground_input vssi 0 0
+vsupply_bias vdd_bias vdda 0
 
 * reference current from the tester, with its source resistance
-iref_source vdd iref 10u
-rref_source vdd iref 10meg
+iref_source vdda iref 10u
+rref_source vdda iref 10meg
 
 * drain shifts, 0 V here and +-0.2 V in the output-resistance runs
 vshift_core ibias_core core_in 0
@@ -19,19 +20,19 @@ vshift_blr ibias_blr blr_in 0
 vshift_disc ibias_disc disc_in 0
 
 * bias diode stand-ins of the blocks
-xdiode_core core_in core_in vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode_pzamp pzamp_in pzamp_in vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xdiode_shaper shaper_in shaper_in vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xdiode_blr blr_in blr_in vss vss sg13_lv_nmos w=4u l=8u ng=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdiode_disc disc_in disc_in vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode_core core_in core_in vssa vssi sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode_pzamp pzamp_in pzamp_in vssa vssi sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdiode_shaper shaper_in shaper_in vssa vssi sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdiode_blr blr_in blr_in vssa vssi sg13_lv_nmos w=4u l=8u ng=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdiode_disc disc_in disc_in vssa vssi sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pole-zero amplifier input stand-in on VR2
 cvr2_load vr2 0 0.1p
 
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd_bias vss kamfe_bias
+xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd_bias vssa vssi kamfe_bias
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(vr2) v(iref) i(vsupply_bias) i(vshift_core) i(vshift_pzamp) i(vshift_shaper) i(vshift_blr) i(vshift_disc)
+.save v(vdda) v(vr2) v(iref) i(vsupply_bias) i(vshift_core) i(vshift_pzamp) i(vshift_shaper) i(vshift_blr) i(vshift_disc)
 
 .control
 

@@ -17,13 +17,16 @@
 .csparam tstep={tstep}
 .csparam code={code}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * block supplies, each with its bias current
-vmeter_pzamp vdd vdd_pzamp 0
-vmeter_shaper vdd vdd_shaper 0
-vmeter_blr vdd vdd_blr 0
+vmeter_pzamp vdda vdd_pzamp 0
+vmeter_shaper vdda vdd_shaper 0
+vmeter_blr vdda vdd_blr 0
 
 * trim code from the sequencer
 vtrim2 trim2_far 0 {vdd*floor(code/4)}
@@ -54,19 +57,19 @@ cblr_decouple_a vblr_a 0 10n
 xcpz_a vg2_a plate_a cap_cmim w=36.46u l=36.46u
 vplate_a plate_far_a 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_a plate_far_a plate_a 50
-xpzamp_a vg2_a pzout_a pzout_a vr2_a trim2 trim1 trim0 ibias_pzamp_a vdd_pzamp vss kamfe_pzamp
-xshaper_a pzout_a shout_a shout_a vhold_a trim2 trim1 trim0 ibias_shaper_a vdd_shaper vss kamfe_shaper
-xblr_a shout_a vblr_a vhold_a settle ibias_blr_a vdd_blr vss kamfe_blr
+xpzamp_a vg2_a pzout_a pzout_a vr2_a trim2 trim1 trim0 ibias_pzamp_a vdd_pzamp vssa vddd vssd vssi kamfe_pzamp
+xshaper_a pzout_a shout_a shout_a vhold_a trim2 trim1 trim0 ibias_shaper_a vdd_shaper vssa vddd vssd vssi kamfe_shaper
+xblr_a shout_a vblr_a vhold_a settle ibias_blr_a vdd_blr vssa vddd vssd vssi kamfe_blr
 * discriminator input stand-in
 cdisc_a shout_a 0 50f
 
 * chain b, +40 nA, 66 fC
-ipzamp_b vdd ibias_pzamp_b 5u
-rpzamp_b vdd ibias_pzamp_b 10meg
-ishaper_b vdd ibias_shaper_b 5u
-rshaper_b vdd ibias_shaper_b 10meg
-iblr_b vdd ibias_blr_b 1u
-rblr_b vdd ibias_blr_b 10meg
+ipzamp_b vdda ibias_pzamp_b 5u
+rpzamp_b vdda ibias_pzamp_b 10meg
+ishaper_b vdda ibias_shaper_b 5u
+rshaper_b vdda ibias_shaper_b 10meg
+iblr_b vdda ibias_blr_b 1u
+rblr_b vdda ibias_blr_b 10meg
 vr2_source_b vr2_far_b 0 0.45
 rr2_source_b vr2_far_b vr2_b 10k
 cr2_decouple_b vr2_b 0 10n
@@ -79,18 +82,18 @@ rdc_b vg2_b 0 1g
 xcpz_b vg2_b plate_b cap_cmim w=36.46u l=36.46u
 vplate_b plate_far_b 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step66})
 rplate_b plate_far_b plate_b 50
-xpzamp_b vg2_b pzout_b pzout_b vr2_b trim2 trim1 trim0 ibias_pzamp_b vdd vss kamfe_pzamp
-xshaper_b pzout_b shout_b shout_b vhold_b trim2 trim1 trim0 ibias_shaper_b vdd vss kamfe_shaper
-xblr_b shout_b vblr_b vhold_b settle ibias_blr_b vdd vss kamfe_blr
+xpzamp_b vg2_b pzout_b pzout_b vr2_b trim2 trim1 trim0 ibias_pzamp_b vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_b pzout_b shout_b shout_b vhold_b trim2 trim1 trim0 ibias_shaper_b vdda vssa vddd vssd vssi kamfe_shaper
+xblr_b shout_b vblr_b vhold_b settle ibias_blr_b vdda vssa vddd vssd vssi kamfe_blr
 cdisc_b shout_b 0 50f
 
 * chain c, -40 nA, 13 fC
-ipzamp_c vdd ibias_pzamp_c 5u
-rpzamp_c vdd ibias_pzamp_c 10meg
-ishaper_c vdd ibias_shaper_c 5u
-rshaper_c vdd ibias_shaper_c 10meg
-iblr_c vdd ibias_blr_c 1u
-rblr_c vdd ibias_blr_c 10meg
+ipzamp_c vdda ibias_pzamp_c 5u
+rpzamp_c vdda ibias_pzamp_c 10meg
+ishaper_c vdda ibias_shaper_c 5u
+rshaper_c vdda ibias_shaper_c 10meg
+iblr_c vdda ibias_blr_c 1u
+rblr_c vdda ibias_blr_c 10meg
 vr2_source_c vr2_far_c 0 0.45
 rr2_source_c vr2_far_c vr2_c 10k
 cr2_decouple_c vr2_c 0 10n
@@ -102,18 +105,18 @@ rdc_c vg2_c 0 1g
 xcpz_c vg2_c plate_c cap_cmim w=36.46u l=36.46u
 vplate_c plate_far_c 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_c plate_far_c plate_c 50
-xpzamp_c vg2_c pzout_c pzout_c vr2_c trim2 trim1 trim0 ibias_pzamp_c vdd vss kamfe_pzamp
-xshaper_c pzout_c shout_c shout_c vhold_c trim2 trim1 trim0 ibias_shaper_c vdd vss kamfe_shaper
-xblr_c shout_c vblr_c vhold_c settle ibias_blr_c vdd vss kamfe_blr
+xpzamp_c vg2_c pzout_c pzout_c vr2_c trim2 trim1 trim0 ibias_pzamp_c vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_c pzout_c shout_c shout_c vhold_c trim2 trim1 trim0 ibias_shaper_c vdda vssa vddd vssd vssi kamfe_shaper
+xblr_c shout_c vblr_c vhold_c settle ibias_blr_c vdda vssa vddd vssd vssi kamfe_blr
 cdisc_c shout_c 0 50f
 
 * chain d, +40 nA, 80 fC, code 0
-ipzamp_d vdd ibias_pzamp_d 5u
-rpzamp_d vdd ibias_pzamp_d 10meg
-ishaper_d vdd ibias_shaper_d 5u
-rshaper_d vdd ibias_shaper_d 10meg
-iblr_d vdd ibias_blr_d 1u
-rblr_d vdd ibias_blr_d 10meg
+ipzamp_d vdda ibias_pzamp_d 5u
+rpzamp_d vdda ibias_pzamp_d 10meg
+ishaper_d vdda ibias_shaper_d 5u
+rshaper_d vdda ibias_shaper_d 10meg
+iblr_d vdda ibias_blr_d 1u
+rblr_d vdda ibias_blr_d 10meg
 vr2_source_d vr2_far_d 0 0.45
 rr2_source_d vr2_far_d vr2_d 10k
 cr2_decouple_d vr2_d 0 10n
@@ -127,9 +130,9 @@ rdc_d vg2_d 0 1g
 xcpz_d vg2_d plate_d cap_cmim w=36.46u l=36.46u
 vplate_d plate_far_d 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step80})
 rplate_d plate_far_d plate_d 50
-xpzamp_d vg2_d pzout_d pzout_d vr2_d trim_low trim_low trim_low ibias_pzamp_d vdd vss kamfe_pzamp
-xshaper_d pzout_d shout_d shout_d vhold_d trim_low trim_low trim_low ibias_shaper_d vdd vss kamfe_shaper
-xblr_d shout_d vblr_d vhold_d settle ibias_blr_d vdd vss kamfe_blr
+xpzamp_d vg2_d pzout_d pzout_d vr2_d trim_low trim_low trim_low ibias_pzamp_d vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_d pzout_d shout_d shout_d vhold_d trim_low trim_low trim_low ibias_shaper_d vdda vssa vddd vssd vssi kamfe_shaper
+xblr_d shout_d vblr_d vhold_d settle ibias_blr_d vdda vssa vddd vssd vssi kamfe_blr
 cdisc_d shout_d 0 50f
 
 .options method=gear reltol=1e-4

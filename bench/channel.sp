@@ -7,8 +7,11 @@
 .csparam half={vdd/2}
 .csparam release={release}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 .include detector.inc
 .include references.inc
@@ -25,9 +28,9 @@ vreset reset_far 0 pwl(0 {vdd} {release} {vdd} {release+5n} 0)
 rreset reset_far reset 50
 vstart start_far 0 pwl(0 0 {release+5u} 0 {release+5.005u} {vdd})
 rstart start_far start 50
-vinj_source vinj_far 0 {level}
+vinj_source vinj_far vssa {level}
 rinj_source vinj_far vinj 1k
-cinj_decouple vinj 0 10p
+cinj_decouple vinj vssa 10p
 
 * trim code into the sequencer
 vcode2 code2_far 0 {vdd*floor(code/4)}
@@ -66,7 +69,7 @@ rtrim2 trim2_near trim2 1k
 rtrim1 trim1_near trim1 1k
 rtrim0 trim0_near trim0 1k
 
-xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss kamfe_channel
+xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdda vssa vddd vssd vssi kamfe_channel
 * hit loads the sequencer's input pad
 chit hit 0 20f
 

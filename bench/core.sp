@@ -4,16 +4,19 @@
 .include ../spice/kamfe_pzamp.spice
 .param cdet=5p drawn=5n sourced=1e-21 code=3
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 .include detector.inc
 
 * bias currents, as the bias block's mirrors give them
-icore_source vdd ibias_core 10u
-rcore_shunt vdd ibias_core 10meg
-ipzamp_source vdd ibias_pzamp 5u
-rpzamp_shunt vdd ibias_pzamp 10meg
+icore_source vdda ibias_core 10u
+rcore_shunt vdda ibias_core 10meg
+ipzamp_source vdda ibias_pzamp 5u
+rpzamp_shunt vdda ibias_pzamp 10meg
 
 * VR2 through its source impedance
 vvr2_source vr2_far 0 0.45
@@ -36,8 +39,8 @@ rtrim0 trim0_far trim0 1k
 vbreak gate in dc 0 ac 0
 iinject 0 gate dc 0 ac 0
 
-xcore in gate in out vg2 settle ibias_core vdd vss kamfe_core
-xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
+xcore in gate in out vg2 settle ibias_core vdda vssa vddd vssd vssi kamfe_core
+xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
 * shaper input and wiring in place of the shaper
 cpzout pzout 0 1p
 

@@ -12,8 +12,11 @@
 .param period_time={period*clock_period} width_time={width*clock_period}
 .param read_at={first_strobe+count*period_time+2u}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * tester clock, reset and start
 vclock clock_far 0 pulse(0 {vdd} {clock_delay} 5n 5n {clock_period/2-5n} {clock_period})
@@ -58,15 +61,15 @@ vinput in 0 0.2
 vinj_source vinj_far 0 {vinj_level}
 rinj_source vinj_far vinj 1k
 cinj_decouple vinj 0 10p
-xinj in vinj strobe vdd vss kamfe_inject
+xinj in vinj strobe vssa vddd vssd vssi kamfe_inject
 
 * discriminator
-ibias_source vdd ibias 5u
-rbias_shunt vdd ibias 10meg
+ibias_source vdda ibias 5u
+rbias_shunt vdda ibias 10meg
 vth_source vth_far 0 {threshold}
 rth_source vth_far vth 10k
 cth_decouple vth 0 10p
-xdisc shout vth hit ibias vdd vss kamfe_disc
+xdisc shout vth hit ibias vdda vssa vddd vssd vssi kamfe_disc
 chit hit 0 20f
 
 * shaper output stand-in

@@ -5,17 +5,25 @@
 .csparam first={first}
 .csparam second={second}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * bias current
-ibias_source vdd ibias 10u
-rbias_shunt vdd ibias 10meg
+ibias_source vdda ibias 10u
+rbias_shunt vdda ibias 10meg
+
+* detector return, held at the level of vssi and joined to it only at this source
+vdetector_return detector_return 0 0
+* The sourced leakage's diode is reverse-biased from a detector bias above the return.
+vdetector_bias detector_bias detector_return {vdd}
 
 * detector, with the injection capacitor counted in its capacitance
-cdetector in 0 {cdet-100f}
-ddrawn 0 in drawn_leakage
-dsourced in vdd sourced_leakage
+cdetector in detector_return {cdet-100f}
+ddrawn detector_return in drawn_leakage
+dsourced in detector_bias sourced_leakage
 .model drawn_leakage d(is={drawn} xti=0 eg=0)
 .model sourced_leakage d(is={sourced} xti=0 eg=0)
 
@@ -32,7 +40,7 @@ vmeter vg2_far vg2 0
 vsettle settle_far 0 pwl(0 {vdd*fast} 200u {vdd*fast} 200.01u 0)
 rsettle settle_far settle 1k
 
-xcore in in in out vg2 settle ibias vdd vss kamfe_core
+xcore in in in out vg2 settle ibias vdda vssa vddd vssd vssi kamfe_core
 
 .options method=gear reltol=1e-4 abstol=1e-15
 

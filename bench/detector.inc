@@ -1,11 +1,16 @@
+* detector return, held at the level of vssi and joined to it only at this source
+vdetector_return detector_return 0 0
+* The sourced leakage's diode is reverse-biased from a detector bias above the return.
+vdetector_bias detector_bias detector_return {vdd}
+
 * detector capacitance
 * 5 pF whatever the deck's own while a trim search runs
 .param search=0
-cdetector in 0 {cdet + search*(5p - cdet)}
+cdetector in detector_return {cdet + search*(5p - cdet)}
 
 * leakage either way, from reverse-biased bench diodes
 * XTI and EG at zero hold the saturation current, and so the leakage, at every temperature.
-ddrawn 0 in drawn_leakage
-dsourced in vdd sourced_leakage
+ddrawn detector_return in drawn_leakage
+dsourced in detector_bias sourced_leakage
 .model drawn_leakage d(is={drawn} xti=0 eg=0)
 .model sourced_leakage d(is={sourced} xti=0 eg=0)

@@ -2,12 +2,15 @@
 .include ../spice/kamfe_disc.spice
 .param threshold=0.215
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * bias current into the block
-ibias_source vdd ibias 5u
-rbias_shunt vdd ibias 10meg
+ibias_source vdda ibias 5u
+rbias_shunt vdda ibias 10meg
 
 * threshold through its source impedance
 vth_source vth_far 0 {threshold}
@@ -33,14 +36,14 @@ cintegrate1 integrated 0 100p
 rintegrate2 integrated shout 50k
 cintegrate2 shout 0 10p
 
-xdisc shout vth hit ibias vdd vss kamfe_disc
+xdisc shout vth hit ibias vdda vssa vddd vssd vssi kamfe_disc
 
 * next stage stand-in
 chit hit 0 20f
 
 .options method=gear reltol=1e-4
 .tran 5n 170u
-.save v(shout) v(vth) v(hit) i(vsupply)
+.save v(shout) v(vth) v(hit) i(vsupply) i(vsupply_digital)
 
 * delay on the 19.5 fC pulse
 .meas tran cross_time when v(shout)=v(vth) rise=1
@@ -69,5 +72,6 @@ chit hit 0 20f
 
 * supply current
 .meas tran supply_ua avg i(vsupply) from=2u to=4u
-.meas tran current_ua param='-supply_ua*1e6'
+.meas tran supply_digital_ua avg i(vsupply_digital) from=2u to=4u
+.meas tran current_ua param='-(supply_ua+supply_digital_ua)*1e6'
 .end

@@ -1,5 +1,5 @@
 * injector level
-vinj_source vinj_far 0 0
+vinj_source vinj_far vssa 0
 rinj_source vinj_far vinj 1k
 
 * sequencer outputs at rest

@@ -2,8 +2,11 @@
 .include ../spice/kamfe_inject.spice
 .param vinj_level=0.195
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * references through their source impedances
 vinj_source vinj_far 0 {vinj_level}
@@ -18,7 +21,7 @@ vmeter input_bias in 0
 vstrobe strobe_far 0 pulse(0 {vdd} 5u 5n 5n 5u 10u 4)
 rstrobe strobe_far strobe 50
 
-xinj in vinj strobe vdd vss kamfe_inject
+xinj in vinj strobe vssa vddd vssd vssi kamfe_inject
 
 * reference capacitor of the same size, stepped by the bench
 xcref ref_top ref_plate cap_cmim w=8.17u l=8.17u

@@ -5,18 +5,21 @@
 .csparam threshold={threshold}
 .csparam supply={vdd}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * bias blocks, one for the real-pole amplifier's set and one for the shaper driven alone
-iref_source vdd iref 10u
-riref_shunt vdd iref 10meg
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
-iref_source_s vdd iref_s 10u
-riref_shunt_s vdd iref_s 10meg
-xbias_s iref_s vr2_s ibias_core_s ibias_pzamp_s ibias_shaper_s ibias_blr_s ibias_disc_s vdd vss kamfe_bias
-cw_vr2 vr2 vss 5f
-cw_vr2_s vr2_s vss 5f
+iref_source vdda iref 10u
+riref_shunt vdda iref 10meg
+xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+iref_source_s vdda iref_s 10u
+riref_shunt_s vdda iref_s 10meg
+xbias_s iref_s vr2_s ibias_core_s ibias_pzamp_s ibias_shaper_s ibias_blr_s ibias_disc_s vdda vssa vssi kamfe_bias
+cw_vr2 vr2 vssa 5f
+cw_vr2_s vr2_s vssa 5f
 
 * trim code 3, which no DC level depends on
 vtrim_high trim_high_far 0 {vdd}
@@ -34,16 +37,16 @@ chold_decouple_s vhold_s 0 10n
 
 * real-pole amplifier, loaded by the shaper, with a current into vg2
 ipz 0 vg2_p 0
-xpzamp vg2_p pzout_p pzout_p vr2 trim_low trim_high trim_high ibias_pzamp vdd vss kamfe_pzamp
-xshaper_p pzout_p shout_p shout_p vhold trim_low trim_high trim_high ibias_shaper vdd vss kamfe_shaper
-cw_pzout_p pzout_p vss 5f
-cw_shout_p shout_p vss 10f
+xpzamp vg2_p pzout_p pzout_p vr2 trim_low trim_high trim_high ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper_p pzout_p shout_p shout_p vhold trim_low trim_high trim_high ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+cw_pzout_p pzout_p vssa 5f
+cw_shout_p shout_p vssa 10f
 
 * shaper driven from a source in place of pzout
 vpz_source pz_far 0 0.45
 rpz_source pz_far pzout_s 50
-xshaper_s pzout_s shout_s shout_s vhold_s trim_low trim_high trim_high ibias_shaper_s vdd vss kamfe_shaper
-cw_shout_s shout_s vss 10f
+xshaper_s pzout_s shout_s shout_s vhold_s trim_low trim_high trim_high ibias_shaper_s vdda vssa vddd vssd vssi kamfe_shaper
+cw_shout_s shout_s vssa 10f
 
 * discriminator, its input from a source with 10 ns edges
 vth_source vth_far 0 {threshold}
@@ -51,7 +54,7 @@ rth_source vth_far vth 10k
 cth_decouple vth 0 10p
 vdisc_source disc_far 0 dc {threshold} pwl(0 {threshold-15m} 1u {threshold-15m} 1.3u {threshold+15m})
 rdisc_source disc_far disc_in 50
-xdisc disc_in vth hit ibias_disc vdd vss kamfe_disc
+xdisc disc_in vth hit ibias_disc vdda vssa vddd vssd vssi kamfe_disc
 chit hit 0 20f
 
 * injector, its plate on vinj with the strobe low, into a held input
@@ -62,7 +65,7 @@ vstrobe strobe_far 0 0
 rstrobe strobe_far strobe 50
 vinput input_bias 0 0.2
 vinj_meter input_bias in_inj 0
-xinject in_inj vinj strobe vdd vss kamfe_inject
+xinject in_inj vinj strobe vssa vddd vssd vssi kamfe_inject
 
 .options method=gear reltol=1e-4
 

@@ -2,18 +2,23 @@
 .param drawn=5n thermal=0.025865
 .csparam thermal={thermal}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * bias block for the core's current and VR2
-iref_source vdd iref 10u
-riref_shunt vdd iref 10meg
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
-cw_vr2 vr2 vss 5f
+iref_source vdda iref 10u
+riref_shunt vdda iref 10meg
+xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+cw_vr2 vr2 vssa 5f
 
 * detector, 5 pF with 5 nA drawn
-cdetector in 0 5p
-ddrawn 0 in drawn_leakage
+* detector return, held at the level of vssi and joined to it only at this source
+vdetector_return detector_return 0 0
+cdetector in detector_return 5p
+ddrawn detector_return in drawn_leakage
 .model drawn_leakage d(is={drawn} xti=0 eg=0)
 
 * charge steps from a bench capacitor, 10 ns edges through 50 Ohm
@@ -30,9 +35,9 @@ vsettle settle_far 0 0
 rsettle settle_far settle 1k
 vvg2 vg2_far 0 0.45
 vmeter vg2_far vg2 0
-xcore in in in out vg2 settle ibias_core vdd vss kamfe_core
-cw_in in vss 10f
-cw_out out vss 5f
+xcore in in in out vg2 settle ibias_core vdda vssa vddd vssd vssi kamfe_core
+cw_in in vssi 10f
+cw_out out vssa 5f
 
 .options method=gear reltol=1e-4 abstol=1e-15
 

@@ -6,19 +6,22 @@
 .param vhold_level=0.395
 .param release=300u
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 * restorer under test, on its own supply
 vsupply_blr vdd_blr 0 {vdd}
 
 * bias stand-ins, 1 uA and 5 uA at the diodes' 0.3 V with 10 MOhm of output resistance
-iblr vdd ibias_blr 0.91u
-rblr vdd ibias_blr 10meg
-iloop vdd ibias_loop 0.91u
-rloop vdd ibias_loop 10meg
-ishaper vdd ibias_shaper 4.93u
-rshaper vdd ibias_shaper 10meg
+iblr vdda ibias_blr 0.91u
+rblr vdda ibias_blr 10meg
+iloop vdda ibias_loop 0.91u
+rloop vdda ibias_loop 10meg
+ishaper vdda ibias_shaper 4.93u
+rshaper vdda ibias_shaper 10meg
 
 * references through their source impedances
 vblr_source vblr_far 0 {vblr_level}
@@ -39,7 +42,7 @@ vhold_source vhold_far 0 {vhold_level} ac 0
 vhold_meter vhold_far vhold 0
 cshaper_in vhold 0 0.1p
 
-xblr shout vblr vhold settle ibias_blr vdd_blr vss kamfe_blr
+xblr shout vblr vhold settle ibias_blr vdd_blr vssa vddd vssd vssi kamfe_blr
 
 * restorer in its loop with the shaper, for the phase margin and the release
 * The loop is opened between the hold node and the shaper's reference input.
@@ -54,14 +57,14 @@ rpzout pzout_far pzout 1k
 vtrim_high trim_high_far 0 {vdd}
 rtrim1 trim_high_far trim1 1k
 rtrim0 trim_high_far trim0 1k
-rtrim2 vss trim2 1k
+rtrim2 vssa trim2 1k
 
 * loop break, voltage and current injection
 vbreak hold_in hold_loop dc 0 ac 0
 ibreak 0 hold_loop dc 0 ac 0
 
-xshaper pzout shout_loop shout_loop hold_in trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
-xblr_loop shout_loop vblr hold_loop settle_loop ibias_loop vdd vss kamfe_blr
+xshaper pzout shout_loop shout_loop hold_in trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+xblr_loop shout_loop vblr hold_loop settle_loop ibias_loop vdda vssa vddd vssd vssi kamfe_blr
 
 * discriminator input stand-in
 cdisc shout_loop 0 50f
@@ -69,7 +72,7 @@ cdisc shout_loop 0 50f
 .ic v(hold_loop)=0
 * The restorer and shaper loop needs more Newton steps than the default at each sweep point.
 .options method=gear reltol=1e-4 itl1=500 itl2=500
-.save v(vdd) v(shout) v(vhold) v(vblr) i(vhold_meter) i(vsupply_blr) v(shout_loop) v(hold_loop) v(hold_in) i(vbreak)
+.save v(vdda) v(shout) v(vhold) v(vblr) i(vhold_meter) i(vsupply_blr) v(shout_loop) v(hold_loop) v(hold_in) i(vbreak)
 
 .control
 set units=degrees
@@ -93,7 +96,7 @@ set vblr_node = $&vblr_node
 set offset_zero = $&offset_zero
 set gm_normal = $&gm_normal
 set offset_normal = $&offset_mv
-meas dc supply_level find v(vdd) at=0.15
+meas dc supply_level find v(vdda) at=0.15
 set supply = $&supply_level
 set supply_normal = $&supply_normal
 

@@ -4,8 +4,11 @@
 .param cdet=5p drawn=5n sourced=1e-21 code=3 threshold=0.215
 .csparam supply={vdd}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vsupply_digital vddd 0 {vdd}
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 .include detector.inc
 .include references.inc
@@ -15,13 +18,13 @@ vground vss 0 0
 * Each break is a 0 V source with its positive side on the loop's input and a current source
 * into the driving side. With no AC on either, a break is a plain wire, so only the loop
 * under test is open.
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
-xinject in vinj strobe vdd vss kamfe_inject
-xcore in gate servo out vg2 settle ibias_core vdd vss kamfe_core
-xpzamp vg2 pzamp_drive pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
-xshaper pzout shaper_drive shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
-xblr shout vblr blr_drive settle ibias_blr vdd vss kamfe_blr
-xdisc shout vth hit ibias_disc vdd vss kamfe_disc
+xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+xinject in vinj strobe vssa vddd vssd vssi kamfe_inject
+xcore in gate servo out vg2 settle ibias_core vdda vssa vddd vssd vssi kamfe_core
+xpzamp vg2 pzamp_drive pzout vr2 trim2 trim1 trim0 ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper pzout shaper_drive shout vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+xblr shout vblr blr_drive settle ibias_blr vdda vssa vddd vssd vssi kamfe_blr
+xdisc shout vth hit ibias_disc vdda vssa vddd vssd vssi kamfe_disc
 chit hit 0 20f
 
 * CSPA at the input device's gate
@@ -45,23 +48,23 @@ vbreak_blr vhold blr_drive dc 0 ac 0
 ibreak_blr 0 blr_drive dc 0 ac 0
 
 * wire loads between the blocks
-cw_in in vss 10f
-cw_out out vss 5f
-cw_vg2 vg2 vss 5f
-cw_pzout pzout vss 5f
-cw_shout shout vss 10f
-cw_vhold vhold vss 5f
-cw_vr2 vr2 vss 5f
-cw_hit hit vss 5f
-cw_settle settle vss 5f
-cw_trim2 trim2 vss 3f
-cw_trim1 trim1 vss 3f
-cw_trim0 trim0 vss 3f
-cw_ibias_core ibias_core vss 3f
-cw_ibias_pzamp ibias_pzamp vss 3f
-cw_ibias_shaper ibias_shaper vss 3f
-cw_ibias_blr ibias_blr vss 3f
-cw_ibias_disc ibias_disc vss 3f
+cw_in in vssi 10f
+cw_out out vssa 5f
+cw_vg2 vg2 vssa 5f
+cw_pzout pzout vssa 5f
+cw_shout shout vssa 10f
+cw_vhold vhold vssa 5f
+cw_vr2 vr2 vssa 5f
+cw_hit hit vssa 5f
+cw_settle settle vssa 5f
+cw_trim2 trim2 vssa 3f
+cw_trim1 trim1 vssa 3f
+cw_trim0 trim0 vssa 3f
+cw_ibias_core ibias_core vssa 3f
+cw_ibias_pzamp ibias_pzamp vssa 3f
+cw_ibias_shaper ibias_shaper vssa 3f
+cw_ibias_blr ibias_blr vssa 3f
+cw_ibias_disc ibias_disc vssa 3f
 
 * operating-point guess, away from the dead state with every loop at ground
 .nodeset v(in)=0.3 v(out)=0.3 v(vg2)=0.45 v(pzout)=0.45 v(shout)=0.15 v(vhold)=0.4

@@ -11,8 +11,12 @@
 
 * supply, 10 us ramp from zero through 1 Ohm, 1 us after the operating point
 vsupply vdd_far 0 pwl(0 0 {ramp} 0 {ramp+10u} {vdd})
-rsupply vdd_far vdd 1
-vground vss 0 0
+rsupply vdd_far vdda 1
+vsupply_digital vddd_far 0 pwl(0 0 {ramp} 0 {ramp+10u} {vdd})
+rsupply_digital vddd_far vddd 1
+vground vssa 0 0
+vground_digital vssd 0 0
+vground_input vssi 0 0
 
 .include detector.inc
 .include references.inc
@@ -52,32 +56,32 @@ asequencer [clock_d reset_d start_d hit_d trim2_in_d trim1_in_d trim0_in_d]
 + lib_args=["libvvp" "$ROOT/build/cosim/ivlng.vpi"]
 
 * outputs of the sequencer, each through its own driver impedance
-* The sequencer's output drivers sit on the channel's supply, so each output passes two
-* inverters on vdd and follows the ramp, where a bridge alone would hold 1.2 V on the gates.
+* The sequencer's output drivers sit on the channel's digital supply, so each output passes
+* two inverters on vddd and follows the ramp, where a bridge alone would hold 1.2 V on the gates.
 aoutputs [strobe_d settle_d trim2_d trim1_d trim0_d]
 + [strobe_logic settle_logic trim2_logic trim1_logic trim0_logic]
 + output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-xdrive_strobe strobe_logic strobe_near vdd vss output_driver
-xdrive_settle settle_logic settle_near vdd vss output_driver
-xdrive_trim2 trim2_logic trim2_near vdd vss output_driver
-xdrive_trim1 trim1_logic trim1_near vdd vss output_driver
-xdrive_trim0 trim0_logic trim0_near vdd vss output_driver
+xdrive_strobe strobe_logic strobe_near vddd vssd vssi output_driver
+xdrive_settle settle_logic settle_near vddd vssd vssi output_driver
+xdrive_trim2 trim2_logic trim2_near vddd vssd vssi output_driver
+xdrive_trim1 trim1_logic trim1_near vddd vssd vssi output_driver
+xdrive_trim0 trim0_logic trim0_near vddd vssd vssi output_driver
 rstrobe strobe_near strobe 50
 rsettle settle_near settle 1k
 rtrim2 trim2_near trim2 1k
 rtrim1 trim1_near trim1 1k
 rtrim0 trim0_near trim0 1k
 
-.subckt output_driver a y vdd vss
-xn1 a_n a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp1 a_n a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn2 y a_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 y a_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cw_a_n a_n vss 1f
+.subckt output_driver a y vddd vssd vssi
+xn1 a_n a vssd vssi sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 a_n a vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn2 y a_n vssd vssi sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 y a_n vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cw_a_n a_n vssd 1f
 .ends output_driver
 
-xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss kamfe_channel
+xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdda vssa vddd vssd vssi kamfe_channel
 * hit loads the sequencer's input pad
 chit hit 0 20f
 

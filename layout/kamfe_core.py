@@ -28,6 +28,8 @@ STUB = 0.28          # stub and track width
 TRACK_PITCH = 0.56
 ROW_GAP = 0.6        # between the metal of neighbouring devices
 RAIL = (-2.0, -0.9)  # supply rail in a row's own frame, below the devices
+WELL_GAP = 5.0       # before a device in its own n-well: 2.8 um between wells of two supplies
+SUPPLIES = ("vssi", "vdda", "vssa")
 
 
 def grid(value):
@@ -130,19 +132,28 @@ def stack_pads(cell, x, y):
 
 class Row:
     """Devices side by side on one rail; up = pins face the channel above. The first
-    `array` devices keep one pitch, so that a common-centroid array stays symmetric."""
+    `array` devices keep one pitch, so that a common-centroid array stays symmetric.
+    Devices in `own_well` stand at the row's end in an n-well of their own, tapped from
+    their source, because their body is another supply than the row's."""
 
-    def __init__(self, kind, up, devices, array=0):
+    def __init__(self, kind, up, devices, array=0, own_well=()):
         self.kind, self.up = kind, up
-        self.rail_net = "vss" if kind == "nmos" else "vdd"
+        self.rail_net = "vssi" if kind == "nmos" else "vdda"
         pitch = max([d.width for d in devices[:array]], default=0) + ROW_GAP
         x = 0.0
         self.placed = []
         for i, d in enumerate(devices):
             self.placed.append((d, x - d.left_edge))
             x += pitch if i < array else d.width + ROW_GAP
+        self.rail_end = x
+        self.own_well = []
+        for d in own_well:
+            x += WELL_GAP
+            self.placed.append((d, x - d.left_edge))
+            self.own_well.append((d, x - d.left_edge))
+            x += d.width + ROW_GAP
         self.length = x
-        self.height = max(d.top for d in devices) + 1.2
+        self.height = max(d.top for d, _ in self.placed) + 1.2
 
     def place(self, y0):
         self.y0 = y0
@@ -166,7 +177,7 @@ class Row:
 
     def draw_rail(self, x_start):
         y0, y1 = sorted((self.y(RAIL[0]), self.y(RAIL[1])))
-        left, right = -0.5, self.length
+        left, right = -0.5, self.rail_end
         box(top, "metal1", x_start, y0, right, y1)
         box(top, "activ", left, y0 + 0.2, right, y1 - 0.2)
         x = left + 0.25
@@ -178,6 +189,16 @@ class Row:
         else:
             well = sorted((self.y(RAIL[0] - 0.3), self.y(self.height)))
             box(top, "nwell", left - 1.0, well[0], right + 1.0, well[1])
+        for d, x in self.own_well:
+            # tap strip under the device, joined to its source bar
+            box(top, "metal1", x + d.left_edge, y0, x + d.right_edge, y1)
+            box(top, "activ", x + d.left_edge, y0 + 0.2, x + d.right_edge, y1 - 0.2)
+            cx = x + d.left_edge + 0.25
+            while cx < x + d.right_edge - 0.2:
+                square(top, "cont", cx, (y0 + y1) / 2, 0.08)
+                cx += 0.5
+            box(top, "metal1", x - 0.6, self.y(RAIL[1]), x - 0.3, self.y(-0.34))
+            box(top, "nwell", x + d.left_edge - 0.5, well[0], x + d.right_edge + 0.5, well[1])
         return (y0 + y1) / 2
 
 
@@ -231,120 +252,119 @@ class Resistor:
 # the circuit
 
 def n(name, d, g, s, w, l, ng=1):
-    return Device(name, "nmos", d, g, s, w, l, ng, rail="vss")
+    return Device(name, "nmos", d, g, s, w, l, ng, rail="vssi")
 
 
 def p(name, d, g, s, w, l, ng=1):
-    return Device(name, "pmos", d, g, s, w, l, ng, rail="vdd")
+    return Device(name, "pmos", d, g, s, w, l, ng, rail="vdda")
 
 
 # feedback and pole-zero array: D Mpz Mpz Mf Mpz Mpz D
-feedback_array = [n("dummy_mf_left", "vss", "vss", "vss", 2, 60)]
+feedback_array = [n("dummy_mf_left", "vssi", "vssi", "vssi", 2, 60)]
 feedback_array += [n(f"xmpz{i}", "vg2", "vgf", "out", 2, 60) for i in (1, 2)]
 feedback_array += [n("xmf", "out", "vgf", "in", 2, 60)]
 feedback_array += [n(f"xmpz{i}", "vg2", "vgf", "out", 2, 60) for i in (3, 4)]
-feedback_array += [n("dummy_mf_right", "vss", "vss", "vss", 2, 60)]
+feedback_array += [n("dummy_mf_right", "vssi", "vssi", "vssi", 2, 60)]
 
 rows = []
 rows.append(Row("nmos", True, feedback_array + [
     n("xmfreplica", "f0_drain", "vgf", "replica", 2, 60),
-    n("xmvgf", "vdd", "f0_drain", "vgf", 2, 1),
-    n("xmrinput", "replica_drain", "replica", "vss", 5, 1),
+    n("xmvgf", "vdda", "f0_drain", "vgf", 2, 1),
+    n("xmrinput", "replica_drain", "replica", "vssi", 5, 1),
     n("xmrincascode", "replica_fold", "cascode_n", "replica_drain", 5, 0.5),
-    n("xmrsink", "replica", "ibias", "vss", 0.57, 4),
-    n("xmfollow", "vdd", "high", "out", 24, 0.5),
-    n("xmfsink", "out", "ibias", "vss", 32, 4, 8),
+    n("xmrsink", "replica", "ibias", "vssa", 0.57, 4),
+    n("xmfollow", "vdda", "high", "out", 24, 0.5),
+    n("xmfsink", "out", "ibias", "vssa", 32, 4, 8),
     n("xmncascode", "high", "cascode_n", "sink", 4, 1),
-    n("xmsink", "sink", "ibias", "vss", 16, 4, 4),
+    n("xmsink", "sink", "ibias", "vssa", 16, 4, 4),
 ], array=len(feedback_array)))
 rows.append(Row("nmos", False, [
-    n("xm1", "drain", "gate", "vss", 140, 1, 28),
+    n("xm1", "drain", "gate", "vssi", 140, 1, 28),
     n("xm1cascode", "fold", "cascode_n", "drain", 140, 0.5, 28),
-    n("xmbias", "ibias", "ibias", "vss", 32, 4, 8),
-    n("xmpfeed", "bias_p", "ibias", "vss", 16, 4, 4),
-    n("xmpcfeed", "cascode_p", "ibias", "vss", 4, 4),
-    n("xmmfeed", "micro_p", "ibias", "vss", 4, 4),
-    n("xmncdiode", "cascode_n_raw", "cascode_n_raw", "vss", 1, 8),
-    n("xmndiode", "nano_n", "nano_n", "vss", 10, 40, 10),
-    n("xmpfeedn", "nano_p", "nano_n", "vss", 1, 40),
+    n("xmbias", "ibias", "ibias", "vssa", 32, 4, 8),
+    n("xmpfeed", "bias_p", "ibias", "vssa", 16, 4, 4),
+    n("xmpcfeed", "cascode_p", "ibias", "vssa", 4, 4),
+    n("xmmfeed", "micro_p", "ibias", "vssa", 4, 4),
+    n("xmncdiode", "cascode_n_raw", "cascode_n_raw", "vssa", 1, 8),
+    n("xmndiode", "nano_n", "nano_n", "vssa", 10, 40, 10),
+    n("xmpfeedn", "nano_p", "nano_n", "vssa", 1, 40),
 ]))
 rows.append(Row("pmos", True, [
-    p("xmsource", "fold", "bias_quiet", "vdd", 200, 2, 25),
+    p("xmsource", "fold", "bias_quiet", "vdda", 200, 2, 25),
     p("xmpcascode", "high", "cascode_p", "fold", 10, 1),
-    p("xmpdiode", "bias_p", "bias_p", "vdd", 8, 2),
-    p("xmncfeed", "cascode_n_raw", "bias_p", "vdd", 2, 2),
-    p("xmpcdiode", "cascode_p", "cascode_p", "vdd", 1, 6),
-    p("xmrsource", "replica_fold", "bias_quiet", "vdd", 7.14, 2),
+    p("xmpdiode", "bias_p", "bias_p", "vdda", 8, 2),
+    p("xmncfeed", "cascode_n_raw", "bias_p", "vdda", 2, 2),
+    p("xmpcdiode", "cascode_p", "cascode_p", "vdda", 1, 6),
+    p("xmrsource", "replica_fold", "bias_quiet", "vdda", 7.14, 2),
     p("xmrcascode", "replica", "cascode_p", "replica_fold", 0.5, 1),
-    p("xmmdiode", "micro_p", "micro_p", "vdd", 20, 4, 10),
-    p("xmnfeed", "nano_n", "micro_p", "vdd", 2, 4),
-    p("xmsbfeed", "sink_bias", "micro_p", "vdd", 2, 4),
-    p("xmpdioden", "nano_p", "nano_p", "vdd", 18, 10, 18),
-    p("xmf0", "f0_drain", "nano_p", "vdd", 2, 10, 2),
-] + [p(f"xmf0pz{i}", "vg2", "nano_p", "vdd", 2, 10, 2) for i in (1, 2, 3, 4)]))
+    p("xmmdiode", "micro_p", "micro_p", "vdda", 20, 4, 10),
+    p("xmnfeed", "nano_n", "micro_p", "vdda", 2, 4),
+    p("xmsbfeed", "sink_bias", "micro_p", "vdda", 2, 4),
+    p("xmpdioden", "nano_p", "nano_p", "vdda", 18, 10, 18),
+    p("xmf0", "f0_drain", "nano_p", "vdda", 2, 10, 2),
+] + [p(f"xmf0pz{i}", "vg2", "nano_p", "vdda", 2, 10, 2) for i in (1, 2, 3, 4)]))
 
 # The leakage servo's nanoampere nodes each carried 250 to 500 fF of track, which took 7 to 9
 # degrees from its margin. Its two rows face one channel with those nodes at the left end,
 # and the two halves of the fast mirror stand at the left of the last channel.
 rows.append(Row("pmos", False, [
-    p("xmlsource", "servo", "source_gate", "vdd", 1, 10),
-    p("xmdturn", "source_gate", "source_gate", "vdd", 1, 10),
-] + [p(f"xmlsource{i}", "vg2", "source_gate", "vdd", 1, 10) for i in (1, 2, 3, 4)] + [
+    p("xmlsource", "servo", "source_gate", "vdda", 1, 10),
+    p("xmdturn", "source_gate", "source_gate", "vdda", 1, 10),
+] + [p(f"xmlsource{i}", "vg2", "source_gate", "vdda", 1, 10) for i in (1, 2, 3, 4)] + [
     p("xmsteerhold", "steer_sink", "servo_hold", "steer_tail", 1, 10),
     p("xmsteerref", "steer_source", "steer_ref", "steer_tail", 1, 10),
     p("xmiout", "servo_mirror", "out", "servo_tail", 1, 10),
     p("xmiref", "servo_hold", "replica", "servo_tail", 1, 10),
     p("xmfout", "fast_mirror", "out", "fast_tail", 4, 10, 4),
     p("xmfref", "servo_hold", "replica", "fast_tail", 4, 10, 4),
-    p("xmfkeep", "fast_sink", "settle", "vdd", 0.5, 1),
+    p("xmfkeep", "fast_sink", "settle", "vdda", 0.5, 1),
     p("xmfswitch", "fast_source", "settle_n", "fast_tail", 0.15, 0.15),
-    p("xmsettlep", "settle_n", "settle", "vdd", 0.5, 0.13),
-    p("xmftail", "fast_source", "nano_p", "vdd", 2, 10, 2),
-    p("xmitail", "servo_tail", "nano_p", "vdd", 1, 40),
-    p("xmsteer", "steer_tail", "nano_p", "vdd", 24, 10, 24),
-    p("xmsrfeed", "steer_ref", "nano_p", "vdd", 2, 10, 2),
-    p("xmkfeed", "steer_offset", "nano_p", "vdd", 11, 10, 11),
-]))
+    p("xmftail", "fast_source", "nano_p", "vdda", 2, 10, 2),
+    p("xmitail", "servo_tail", "nano_p", "vdda", 1, 40),
+    p("xmsteer", "steer_tail", "nano_p", "vdda", 24, 10, 24),
+    p("xmsrfeed", "steer_ref", "nano_p", "vdda", 2, 10, 2),
+    p("xmkfeed", "steer_offset", "nano_p", "vdda", 11, 10, 11),
+], own_well=[p("xmsettlep", "settle_n", "settle", "vddd", 0.5, 0.13)]))
 rows.append(Row("nmos", True, [
     n("xmlsinkc", "servo", "sink_bias", "sink_in", 1, 10),
-    n("xmlsink", "sink_in", "steer_sink", "vss", 1, 10),
-    n("xmksink", "steer_sink", "steer_offset", "vss", 1, 10),
-    n("xmdsink", "steer_sink", "steer_sink", "vss", 1, 10),
-    n("xmksource", "steer_source", "steer_offset", "vss", 1, 10),
-    n("xmdsource", "steer_source", "steer_source", "vss", 1, 10),
-    n("xmturn", "source_gate", "steer_source", "vss", 1, 10),
-    n("xmimirror", "servo_hold", "servo_mirror", "vss", 0.5, 80),
-    n("xmidiode", "servo_mirror", "servo_mirror", "vss", 0.5, 80),
+    n("xmlsink", "sink_in", "steer_sink", "vssa", 1, 10),
+    n("xmksink", "steer_sink", "steer_offset", "vssa", 1, 10),
+    n("xmdsink", "steer_sink", "steer_sink", "vssa", 1, 10),
+    n("xmksource", "steer_source", "steer_offset", "vssa", 1, 10),
+    n("xmdsource", "steer_source", "steer_source", "vssa", 1, 10),
+    n("xmturn", "source_gate", "steer_source", "vssa", 1, 10),
+    n("xmimirror", "servo_hold", "servo_mirror", "vssa", 0.5, 80),
+    n("xmidiode", "servo_mirror", "servo_mirror", "vssa", 0.5, 80),
     n("xmfdisconnect", "servo_hold", "settle", "fast_sink", 0.15, 0.15),
-    n("xmsettlen", "settle_n", "settle", "vss", 0.5, 0.13),
-] + [n(f"xmlsink{i}", f"sink{i}", "steer_sink", "vss", 1, 10) for i in (1, 2, 3, 4)]
+    n("xmsettlen", "settle_n", "settle", "vssd", 0.5, 0.13),
+] + [n(f"xmlsink{i}", f"sink{i}", "steer_sink", "vssa", 1, 10) for i in (1, 2, 3, 4)]
   + [n(f"xmlsinkc{i}", "vg2", "sink_bias", f"sink{i}", 1, 10) for i in (1, 2, 3, 4)] + [
-    n("xmkdiode", "steer_offset", "steer_offset", "vss", 1, 10),
-    n("xmsbdiode", "sink_bias", "sink_bias", "vss", 1, 10),
-    n("xmsrdiode", "steer_ref", "steer_ref", "vss", 0.5, 40),
+    n("xmkdiode", "steer_offset", "steer_offset", "vssa", 1, 10),
+    n("xmsbdiode", "sink_bias", "sink_bias", "vssa", 1, 10),
+    n("xmsrdiode", "steer_ref", "steer_ref", "vssa", 0.5, 40),
 ]))
 rows.append(Row("nmos", False, [
-    n("xmfmirror", "fast_sink", "fast_mirror", "vss", 2, 80, 4),
-    n("xmvgfsink_b", "vgf", "nano_n", "vss", 8, 40, 8),
+    n("xmfmirror", "fast_sink", "fast_mirror", "vssa", 2, 80, 4),
+    n("xmvgfsink_b", "vgf", "nano_n", "vssa", 8, 40, 8),
 ]))
 rows.append(Row("nmos", True, [
-    n("xmfdiode", "fast_mirror", "fast_mirror", "vss", 2, 80, 4),
-    n("xmvgfsink_a", "vgf", "nano_n", "vss", 8, 40, 8),
+    n("xmfdiode", "fast_mirror", "fast_mirror", "vssa", 2, 80, 4),
+    n("xmvgfsink_a", "vgf", "nano_n", "vssa", 8, 40, 8),
 ]))
 
 # Cf and the Cpz units: D Cpz Cpz Cf Cpz Cpz D, then the filter and hold capacitors
-cf_array = [Capacitor("dummy_cf_left", "vss", "vss", 18.26)]
+cf_array = [Capacitor("dummy_cf_left", "vssa", "vssa", 18.26)]
 cf_array += [Capacitor(f"xcpz{i}", "out", "vg2", 18.26) for i in (1, 2)]
 cf_array += [Capacitor("xcf", "in", "out", 18.26)]
 cf_array += [Capacitor(f"xcpz{i}", "out", "vg2", 18.26) for i in (3, 4)]
-cf_array += [Capacitor("dummy_cf_right", "vss", "vss", 18.26)]
-upper = cf_array + [Capacitor(f"xcquiet{i}", "bias_quiet", "vdd", 57.735) for i in (1, 2, 3, 4)] + [
-    Capacitor("xccascode", "cascode_n", "vss", 57.7),
-    Capacitor("xccomp", "high", "vss", 57.7),
-    Capacitor("xchold", "servo_hold", "vss", 51.6),
-    Capacitor("xcholdup", "servo_hold", "vdd", 25.8),
-    Capacitor("xcreplica", "replica", "vss", 25.8),
-    Capacitor("xcf0", "f0_drain", "vss", 8.2),
+cf_array += [Capacitor("dummy_cf_right", "vssa", "vssa", 18.26)]
+upper = cf_array + [Capacitor(f"xcquiet{i}", "bias_quiet", "vdda", 57.735) for i in (1, 2, 3, 4)] + [
+    Capacitor("xccascode", "cascode_n", "vssa", 57.7),
+    Capacitor("xccomp", "high", "vssa", 57.7),
+    Capacitor("xchold", "servo_hold", "vssa", 51.6),
+    Capacitor("xcholdup", "servo_hold", "vdda", 25.8),
+    Capacitor("xcreplica", "replica", "vssa", 25.8),
+    Capacitor("xcf0", "f0_drain", "vssa", 8.2),
     Resistor("xrquiet", "bias_p", "bias_quiet", 7692, 80),
     Resistor("xrcascode", "cascode_n_raw", "cascode_n", 1923, 20),
 ]
@@ -400,8 +420,8 @@ for index, (tracks, above, below) in enumerate(channels):
 spread = {}
 for (index, net) in extent:
     spread.setdefault(net, set()).add(index)
-trunk_nets = ["vss", "vdd"] + sorted(net for net, where in spread.items()
-                                     if len(where) > 1 and net not in ("vss", "vdd"))
+trunk_nets = list(SUPPLIES) + sorted(net for net, where in spread.items()
+                                     if len(where) > 1 and net not in SUPPLIES)
 trunk_x = {net: -2.0 - 1.5 * i for i, net in enumerate(trunk_nets)}
 trunk_y = {net: [] for net in trunk_nets}
 
@@ -421,9 +441,9 @@ for tracks, _, _ in channels:
     right = max(max(xs) for (i, _), xs in extent.items() if channels[i][0] is tracks) + 0.2
     for y_track in sorted(tracks.values())[1:]:
         y_shield = y_track - TRACK_PITCH
-        box(top, "metal3", trunk_x["vss"] - 0.2, y_shield - STUB / 2, right, y_shield + STUB / 2)
-        square(top, "via3", trunk_x["vss"], y_shield, 0.095)
-        trunk_y["vss"].append(y_shield)
+        box(top, "metal3", trunk_x["vssa"] - 0.2, y_shield - STUB / 2, right, y_shield + STUB / 2)
+        square(top, "via3", trunk_x["vssa"], y_shield, 0.095)
+        trunk_y["vssa"].append(y_shield)
 
 for row in rows:
     x = trunk_x[row.rail_net]
@@ -433,11 +453,12 @@ for row in rows:
     trunk_y[row.rail_net].append(y_rail)
 
 for net, x in trunk_x.items():
-    half = 0.3 if net in ("vss", "vdd") else 0.2
+    half = 0.3 if net in SUPPLIES else 0.2
     box(top, "metal4", x - half, min(trunk_y[net]) - 0.3, x + half, max(trunk_y[net]) + 0.3)
 
 # ports, labelled on metal in the top cell
-for net in ("in", "gate", "servo", "out", "vg2", "settle", "ibias", "vdd", "vss"):
+PORTS = ("in", "gate", "servo", "out", "vg2", "settle", "ibias", "vdda", "vssa", "vddd", "vssd", "vssi")
+for net in PORTS:
     if net in trunk_x:
         x, y_label = trunk_x[net], max(trunk_y[net])
         square(top, "metal4_pin", x, y_label, 0.1)
@@ -449,9 +470,8 @@ for net in ("in", "gate", "servo", "out", "vg2", "settle", "ibias", "vdd", "vss"
         top.shapes(layer["metal3_label"]).insert(pya.DText(net, x, y_label))
 
 # Inner nets are named too, because a bench on the extracted core can probe only labelled nets.
-ports = {"in", "gate", "servo", "out", "vg2", "settle", "ibias", "vdd", "vss"}
 for (index, net), xs in sorted(extent.items()):
-    if net not in ports and (index, net) == min(key for key in extent if key[1] == net):
+    if net not in PORTS and (index, net) == min(key for key in extent if key[1] == net):
         top.shapes(layer["metal3_label"]).insert(pya.DText(net, min(xs), channels[index][0][net]))
 
 # unit labels for layout/centroid.py, at the centre of each gate and each MIM

@@ -1,43 +1,43 @@
 * kamfe bias distribution
-.subckt kamfe_bias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss
+.subckt kamfe_bias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi
 
 * reference input, 10 uA from the bench
 * 2/6 um fingers are the unit of every mirror below, 1 uA each.
 * The NMOS pair is cascoded because an sg13_lv NMOS gains about 7 % between the 0.3 V of its
 * diode and the 0.7 V at pgate; the PMOS outputs move by 0.3 % for 0.2 V and need none.
-xmref reference reference vss vss sg13_lv_nmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
-xmrefc iref iref reference vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
-xmsink sink reference vss vss sg13_lv_nmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
-xmsinkc pgate iref sink vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
-xmpdiode pgate pgate vdd vdd sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmref reference reference vssa vssi sg13_lv_nmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmrefc iref iref reference vssi sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmsink sink reference vssa vssi sg13_lv_nmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmsinkc pgate iref sink vssi sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmpdiode pgate pgate vdda vdda sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
 
 * block currents
-xmcore ibias_core pgate vdd vdd sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
-xmpzamp ibias_pzamp pgate vdd vdd sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
-xmshaper ibias_shaper pgate vdd vdd sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
-xmblr ibias_blr pgate vdd vdd sg13_lv_pmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmdisc ibias_disc pgate vdd vdd sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
+xmcore ibias_core pgate vdda vdda sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmpzamp ibias_pzamp pgate vdda vdda sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
+xmshaper ibias_shaper pgate vdda vdda sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
+xmblr ibias_blr pgate vdda vdda sg13_lv_pmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdisc ibias_disc pgate vdda vdda sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
 
 * VR2, 5 uA into 90 kOhm
 * The level follows rppd at +-10 %, which the pole-zero amplifier's input range takes.
-xmvr2 vr2_raw pgate vdd vdd sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
-xrvr2 vr2_raw vss vss rppd w=0.5u l=175.6u b=0
+xmvr2 vr2_raw pgate vdda vdda sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
+xrvr2 vr2_raw vssa vssi rppd w=0.5u l=175.6u b=0
 
 * VR2 filter
 * 2 MOhm on 20 pF puts the corner at 4 kHz, far below the shaper's band, because VR2
 * reaches the output with the pole-zero amplifier's noise gain of three. At 40 kHz it
 * still gave 190 e of the ENC.
-xrfilter vr2_raw vr2 vss rppd w=0.5u l=3846u b=0
+xrfilter vr2_raw vr2 vssi rppd w=0.5u l=3846u b=0
 * Four units of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
-xcfilter1 vr2 vss cap_cmim w=57.735u l=57.735u
-xcfilter2 vr2 vss cap_cmim w=57.735u l=57.735u
-xcfilter3 vr2 vss cap_cmim w=57.735u l=57.735u
-xcfilter4 vr2 vss cap_cmim w=57.735u l=57.735u
+xcfilter1 vr2 vssa cap_cmim w=57.735u l=57.735u
+xcfilter2 vr2 vssa cap_cmim w=57.735u l=57.735u
+xcfilter3 vr2 vssa cap_cmim w=57.735u l=57.735u
+xcfilter4 vr2 vssa cap_cmim w=57.735u l=57.735u
 
 * wire loads
-cw_pgate pgate vss 5f
-cw_iref iref vss 2f
-cw_reference reference vss 2f
-cw_sink sink vss 1f
-cw_vr2_raw vr2_raw vss 2f
+cw_pgate pgate vssa 5f
+cw_iref iref vssa 2f
+cw_reference reference vssa 2f
+cw_sink sink vssa 1f
+cw_vr2_raw vr2_raw vssa 2f
 .ends kamfe_bias

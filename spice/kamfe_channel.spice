@@ -1,30 +1,30 @@
 * kamfe channel
-.subckt kamfe_channel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss
+.subckt kamfe_channel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdda vssa vddd vssd vssi
 
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
-xinject in vinj strobe vdd vss kamfe_inject
-xcore in in in out vg2 settle ibias_core vdd vss kamfe_core
-xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
-xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
-xblr shout vblr vhold settle ibias_blr vdd vss kamfe_blr
-xdisc shout vth hit ibias_disc vdd vss kamfe_disc
+xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+xinject in vinj strobe vssa vddd vssd vssi kamfe_inject
+xcore in in in out vg2 settle ibias_core vdda vssa vddd vssd vssi kamfe_core
+xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
+xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+xblr shout vblr vhold settle ibias_blr vdda vssa vddd vssd vssi kamfe_blr
+xdisc shout vth hit ibias_disc vdda vssa vddd vssd vssi kamfe_disc
 
 * wire loads between the blocks
-cw_in in vss 10f
-cw_out out vss 5f
-cw_vg2 vg2 vss 5f
-cw_pzout pzout vss 5f
-cw_shout shout vss 10f
-cw_vhold vhold vss 5f
-cw_vr2 vr2 vss 5f
-cw_hit hit vss 5f
-cw_settle settle vss 5f
-cw_trim2 trim2 vss 3f
-cw_trim1 trim1 vss 3f
-cw_trim0 trim0 vss 3f
-cw_ibias_core ibias_core vss 3f
-cw_ibias_pzamp ibias_pzamp vss 3f
-cw_ibias_shaper ibias_shaper vss 3f
-cw_ibias_blr ibias_blr vss 3f
-cw_ibias_disc ibias_disc vss 3f
+cw_in in vssi 10f
+cw_out out vssa 5f
+cw_vg2 vg2 vssa 5f
+cw_pzout pzout vssa 5f
+cw_shout shout vssa 10f
+cw_vhold vhold vssa 5f
+cw_vr2 vr2 vssa 5f
+cw_hit hit vssa 5f
+cw_settle settle vssa 5f
+cw_trim2 trim2 vssa 3f
+cw_trim1 trim1 vssa 3f
+cw_trim0 trim0 vssa 3f
+cw_ibias_core ibias_core vssa 3f
+cw_ibias_pzamp ibias_pzamp vssa 3f
+cw_ibias_shaper ibias_shaper vssa 3f
+cw_ibias_blr ibias_blr vssa 3f
+cw_ibias_disc ibias_disc vssa 3f
 .ends kamfe_channel

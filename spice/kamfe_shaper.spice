@@ -1,9 +1,9 @@
 * kamfe shaper
-.subckt kamfe_shaper pzout drive shout vhold trim2 trim1 trim0 ibias vdd vss
+.subckt kamfe_shaper pzout drive shout vhold trim2 trim1 trim0 ibias vdda vssa vddd vssd vssi
 
 * The amplifier's output has its own pin, joined to shout by the channel, so that the
 * stability bench can break the loop there.
-xota vhold sum drive ibias vdd vss kamfe_ota
+xota vhold sum drive ibias vdda vssa vssi kamfe_ota
 
 * resistors, R1 50.5 kOhm, R3 233 kOhm, R2 40.5 kOhm
 * The DC gain is -R3/R1 = -4.6 about vhold. R2/R1 = 0.8 needs the smallest C1/C2 for two
@@ -12,12 +12,12 @@ xota vhold sum drive ibias vdd vss kamfe_ota
 * typical with the amplifiers' delay.
 * Each resistor is two equal halves in parallel, and each capacitor two equal copies: at
 * the first impedance level the resistors' own noise gave 260 e of the ENC at fast.
-xr1a pzout middle vss rppd w=0.5u l=196.5u b=0
-xr1b pzout middle vss rppd w=0.5u l=196.5u b=0
-xr3a middle shout vss rppd w=0.5u l=904.7u b=0
-xr3b middle shout vss rppd w=0.5u l=904.7u b=0
-xr2a middle sum vss rppd w=0.5u l=157.1u b=0
-xr2b middle sum vss rppd w=0.5u l=157.1u b=0
+xr1a pzout middle vssi rppd w=0.5u l=196.5u b=0
+xr1b pzout middle vssi rppd w=0.5u l=196.5u b=0
+xr3a middle shout vssi rppd w=0.5u l=904.7u b=0
+xr3b middle shout vssi rppd w=0.5u l=904.7u b=0
+xr2a middle sum vssi rppd w=0.5u l=157.1u b=0
+xr2b middle sum vssi rppd w=0.5u l=157.1u b=0
 
 * feedback capacitor C2, 2 pF nominal: fixed 1.6 pF and 115 fF units
 * C1 and C2 are (0.8 + 0.0575 code) of nominal, on the same code as Cf2.
@@ -39,65 +39,68 @@ xc2u2dx shout c2unit2 cap_cmim w=6.14u l=6.14u
 xc2u2dy shout c2unit2 cap_cmim w=6.14u l=6.14u
 
 * C2 trim switches, on the virtual-ground side
-* An open unit's plate is tied to vss, so it does not float with shout.
-xms2b0 c2unit0 trim0 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xms2b1 c2unit1 trim1 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xms2b2 c2unit2 trim2 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Level shift: gates at the sequencer's full vddd swing leave each switch fully on or off
+* whatever 10 mV of digital rail bounce does.
+* An open unit's plate is tied to vssa, so it does not float with shout.
+xms2b0 c2unit0 trim0 sum vssi sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms2b1 c2unit1 trim1 sum vssi sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms2b2 c2unit2 trim2 sum vssi sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * shunt capacitor C1, 11.2 pF nominal: fixed 8.98 pF and 0.64 pF units
-* C1 returns to vss, not to vhold: its signal current would otherwise move the 10 pF hold
+* C1 returns to vssa, not to vhold: its signal current would otherwise move the 10 pF hold
 * node by a third of the signal. vhold moves only over hundreds of us, where C1 is open.
-xc1x middle vss cap_cmim w=54.66u l=54.66u
-xc1y middle vss cap_cmim w=54.66u l=54.66u
-xc1u0x c1unit0 vss cap_cmim w=14.6u l=14.6u
-xc1u0y c1unit0 vss cap_cmim w=14.6u l=14.6u
-xc1u1ax c1unit1 vss cap_cmim w=14.6u l=14.6u
-xc1u1ay c1unit1 vss cap_cmim w=14.6u l=14.6u
-xc1u1bx c1unit1 vss cap_cmim w=14.6u l=14.6u
-xc1u1by c1unit1 vss cap_cmim w=14.6u l=14.6u
-xc1u2ax c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2ay c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2bx c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2by c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2cx c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2cy c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2dx c1unit2 vss cap_cmim w=14.6u l=14.6u
-xc1u2dy c1unit2 vss cap_cmim w=14.6u l=14.6u
+xc1x middle vssa cap_cmim w=54.66u l=54.66u
+xc1y middle vssa cap_cmim w=54.66u l=54.66u
+xc1u0x c1unit0 vssa cap_cmim w=14.6u l=14.6u
+xc1u0y c1unit0 vssa cap_cmim w=14.6u l=14.6u
+xc1u1ax c1unit1 vssa cap_cmim w=14.6u l=14.6u
+xc1u1ay c1unit1 vssa cap_cmim w=14.6u l=14.6u
+xc1u1bx c1unit1 vssa cap_cmim w=14.6u l=14.6u
+xc1u1by c1unit1 vssa cap_cmim w=14.6u l=14.6u
+xc1u2ax c1unit2 vssa cap_cmim w=14.6u l=14.6u
+xc1u2ay c1unit2 vssa cap_cmim w=14.6u l=14.6u
+xc1u2bx c1unit2 vssa cap_cmim w=14.6u l=14.6u
+xc1u2by c1unit2 vssa cap_cmim w=14.6u l=14.6u
+xc1u2cx c1unit2 vssa cap_cmim w=14.6u l=14.6u
+xc1u2cy c1unit2 vssa cap_cmim w=14.6u l=14.6u
+xc1u2dx c1unit2 vssa cap_cmim w=14.6u l=14.6u
+xc1u2dy c1unit2 vssa cap_cmim w=14.6u l=14.6u
 
 * C1 trim switches on the middle side
-* An open unit is tied to vss on both plates. With the switch to vss instead, its open plate
+* An open unit is tied to vssa on both plates. With the switch to vssa instead, its open plate
 * followed middle below ground on large pulses.
 * 8 um keeps 2.56 pF within about 3 ns
-xms1b0 c1unit0 trim0 middle vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xms1b1 c1unit1 trim1 middle vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xms1b2 c1unit2 trim2 middle vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xms1b0 c1unit0 trim0 middle vssi sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xms1b1 c1unit1 trim1 middle vssi sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xms1b2 c1unit2 trim2 middle vssi sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ties of open units
-xmtie2b0 c2unit0 trim0_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtie2b1 c2unit1 trim1_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtie2b2 c2unit2 trim2_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtie1b0 c1unit0 trim0_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtie1b1 c1unit1 trim1_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtie1b2 c1unit2 trim2_n vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Level shift: gates from the vddd inverters, sources on vssa, for the same reason.
+xmtie2b0 c2unit0 trim0_n vssa vssi sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtie2b1 c2unit1 trim1_n vssa vssi sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtie2b2 c2unit2 trim2_n vssa vssi sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtie1b0 c1unit0 trim0_n vssa vssi sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtie1b1 c1unit1 trim1_n vssa vssi sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtie1b2 c1unit2 trim2_n vssa vssi sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* trim inverters
-xminv0n trim0_n trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xminv0p trim0_n trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminv1n trim1_n trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xminv1p trim1_n trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminv2n trim2_n trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xminv2p trim2_n trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* trim inverters, on the digital rails
+xminv0n trim0_n trim0 vssd vssi sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminv0p trim0_n trim0 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv1n trim1_n trim1 vssd vssi sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminv1p trim1_n trim1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv2n trim2_n trim2 vssd vssi sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminv2p trim2_n trim2 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
-cw_middle middle vss 3f
-cw_sum sum vss 2f
-cw_c2unit0 c2unit0 vss 1f
-cw_c2unit1 c2unit1 vss 1f
-cw_c2unit2 c2unit2 vss 1f
-cw_c1unit0 c1unit0 vss 1f
-cw_c1unit1 c1unit1 vss 1f
-cw_c1unit2 c1unit2 vss 1f
-cw_trim0_n trim0_n vss 0.5f
-cw_trim1_n trim1_n vss 0.5f
-cw_trim2_n trim2_n vss 0.5f
+cw_middle middle vssa 3f
+cw_sum sum vssa 2f
+cw_c2unit0 c2unit0 vssa 1f
+cw_c2unit1 c2unit1 vssa 1f
+cw_c2unit2 c2unit2 vssa 1f
+cw_c1unit0 c1unit0 vssa 1f
+cw_c1unit1 c1unit1 vssa 1f
+cw_c1unit2 c1unit2 vssa 1f
+cw_trim0_n trim0_n vssa 0.5f
+cw_trim1_n trim1_n vssa 0.5f
+cw_trim2_n trim2_n vssa 0.5f
 .ends kamfe_shaper
