@@ -7,14 +7,14 @@
 .include channel.inc
 
 .options method=gear reltol=1e-4
-.save i(vsupply) i(vsupply_digital) i(iref_source)
+.save i(vsupply) i(vsupply_digital) @iref_source[current]
 .tran 10n 10u
 
 * The bench's 10 uA reference is counted, because the channel draws it. It is fed against
 * vssa, so it is added at the supply's level.
 .meas tran supply avg i(vsupply) from=5u to=10u
 .meas tran supply_digital avg i(vsupply_digital) from=5u to=10u
-.meas tran reference avg i(iref_source) from=5u to=10u
+.meas tran reference avg @iref_source[current] from=5u to=10u
 .meas tran supply_ua param='(reference-supply-supply_digital)*1e6'
 .meas tran power_mw param='(reference-supply-supply_digital)*vdd*1e3'
 .end

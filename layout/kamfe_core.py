@@ -28,7 +28,7 @@ STUB = 0.28          # stub and track width
 TRACK_PITCH = 0.56
 ROW_GAP = 0.6        # between the metal of neighbouring devices
 RAIL = (-2.0, -0.9)  # supply rail in a row's own frame, below the devices
-WELL_GAP = 5.0       # before a device in its own n-well: 2.8 um between wells of two supplies
+WELL_GAP = 5.0       # before a device in its own n-well: 3.5 um between wells of two supplies
 SUPPLIES = ("vssi", "vdda", "vssa")
 
 

@@ -26,8 +26,8 @@ xcu2c pzout unit2 cap_cmim w=6.14u l=6.14u
 xcu2d pzout unit2 cap_cmim w=6.14u l=6.14u
 
 * trim switches
-* Level shift: gates at the sequencer's full vddd swing leave each switch fully on or off
-* whatever 10 mV of digital rail bounce does.
+* Level shift: the gates swing the sequencer's full vddd rail, so 10 mV of digital rail
+* bounce leaves each switch on or off.
 * 2 um gives about 1 kOhm, a few ns with 0.23 pF
 xms0 unit0 trim0 vg2 vssi sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms1 unit1 trim1 vg2 vssi sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

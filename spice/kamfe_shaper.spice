@@ -39,8 +39,8 @@ xc2u2dx shout c2unit2 cap_cmim w=6.14u l=6.14u
 xc2u2dy shout c2unit2 cap_cmim w=6.14u l=6.14u
 
 * C2 trim switches, on the virtual-ground side
-* Level shift: gates at the sequencer's full vddd swing leave each switch fully on or off
-* whatever 10 mV of digital rail bounce does.
+* Level shift: the gates swing the sequencer's full vddd rail, so 10 mV of digital rail
+* bounce leaves each switch on or off.
 * An open unit's plate is tied to vssa, so it does not float with shout.
 xms2b0 c2unit0 trim0 sum vssi sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xms2b1 c2unit1 trim1 sum vssi sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -67,6 +67,7 @@ xc1u2dx c1unit2 vssa cap_cmim w=14.6u l=14.6u
 xc1u2dy c1unit2 vssa cap_cmim w=14.6u l=14.6u
 
 * C1 trim switches on the middle side
+* Level shift: as for C2.
 * An open unit is tied to vssa on both plates. With the switch to vssa instead, its open plate
 * followed middle below ground on large pulses.
 * 8 um keeps 2.56 pF within about 3 ns
