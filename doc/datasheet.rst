@@ -1,7 +1,7 @@
 kamfe datasheet
 ===============
 
-kamfe is one charge readout channel for a pixelated neutron imaging chip in IHP SG13G2. It turns the charge of a 5 to 10 pF silicon diode into a discriminator hit within a microsecond: a folded-cascode charge-sensitive preamplifier with a single MOSFET in its feedback, a matched MOSFET pole-zero pair, a real-pole amplifier, a CR-(RC)^2 shaper with a 1 us peaking time, a baseline restorer near 150 mV and a ground-sensing discriminator. The feedback transistor Mf and its four copies in the pole-zero pair carry the same gate voltage, so the pole-zero cancellation follows Mf's recovery at every signal size and temperature. A test injector and a SystemVerilog sequencer let a tester fire known charges and count the hits. One supply is used, and every bias comes from one reference current.
+kamfe is one charge readout channel for a pixelated neutron imaging chip in IHP SG13G2. It turns the charge of a 5 to 10 pF silicon diode into a discriminator hit within a microsecond: a folded-cascode charge-sensitive preamplifier with a single MOSFET in its feedback, a matched MOSFET pole-zero pair, a real-pole amplifier, a CR-(RC)^2 shaper with a 1 us peaking time, a baseline restorer near 150 mV and a ground-sensing discriminator. The feedback transistor Mf and its four copies in the pole-zero pair carry the same gate voltage, so the pole-zero cancellation follows Mf's recovery at every signal size and temperature. A test injector and a SystemVerilog sequencer let a tester fire known charges and count the hits. The channel has an input ground that is also its substrate, an analog supply pair and a supply pair for the stages that switch, and every bias comes from one reference current.
 
 The figures below come from ``signoff run signoff/kamfe.toml --release`` and ``signoff run signoff/kamfe_core.toml --release`` on commit 78df030, both SIGNOFF PASS; the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. Noise is an estimate from ``.noise``, since ngspice's devices are silent in transient.
 
@@ -29,7 +29,7 @@ Pins
      - baseline of ``shout``
    * - ``vth``
      - analog input
-     - 215 mV for 13 fC at the typical gain
+     - the baseline plus 13 fC at the die's gain (about 214 mV at typical)
      - discriminator threshold
    * - ``vinj``
      - analog input
@@ -55,10 +55,18 @@ Pins
      - analog output
      - 150 mV baseline, up to about 0.5 V
      - shaper monitor
-   * - ``vdd``, ``vss``
+   * - ``vdda``, ``vssa``
      - supply
      - 1.08 to 1.32 V
-     - one supply
+     - every bias, amplifier and filter; ``vinj``, ``vblr``, ``vth`` and ``iref`` are referred to ``vssa``
+   * - ``vddd``, ``vssd``
+     - supply
+     - 1.08 to 1.32 V
+     - sources of the stages that switch full swing: the discriminator's output stages, the injector's drivers, the trim and ``settle`` inverters
+   * - ``vssi``
+     - ground and substrate
+     - 0 V
+     - input ground: M1's source, the replica's input finger, the injector's ground switch and every substrate tap; joined to the detector's return at one point on the chip
 
 Operating conditions
 --------------------
