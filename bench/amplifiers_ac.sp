@@ -49,7 +49,7 @@ idc 0 vg2 0
 rdc vg2 0 1g
 
 xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
-xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
+xshaper pzout loop loop shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
 xblr shout vblr vhold settle ibias_blr vdd vss kamfe_blr
 cdisc shout 0 50f
 

@@ -39,7 +39,7 @@ xcpz_0 vg2_0 plate_0 cap_cmim w=36.46u l=36.46u
 vplate_0 plate_far_0 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_0 plate_far_0 plate_0 50
 xpzamp_0 vg2_0 pzout_0 pzout_0 vr2_0 trim2_0 trim1_0 trim0_0 ibias_pzamp_0 vdd vss kamfe_pzamp
-xshaper_0 pzout_0 shout_0 shout_0 vhold_0 trim2_0 trim1_0 trim0_0 ibias_shaper_0 vdd vss kamfe_shaper
+xshaper_0 pzout_0 loop_0 loop_0 shout_0 vhold_0 trim2_0 trim1_0 trim0_0 ibias_shaper_0 vdd vss kamfe_shaper
 xblr_0 shout_0 vblr_0 vhold_0 settle ibias_blr_0 vdd vss kamfe_blr
 cdisc_0 shout_0 0 50f
 
@@ -66,7 +66,7 @@ xcpz_1 vg2_1 plate_1 cap_cmim w=36.46u l=36.46u
 vplate_1 plate_far_1 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_1 plate_far_1 plate_1 50
 xpzamp_1 vg2_1 pzout_1 pzout_1 vr2_1 trim2_1 trim1_1 trim0_1 ibias_pzamp_1 vdd vss kamfe_pzamp
-xshaper_1 pzout_1 shout_1 shout_1 vhold_1 trim2_1 trim1_1 trim0_1 ibias_shaper_1 vdd vss kamfe_shaper
+xshaper_1 pzout_1 loop_1 loop_1 shout_1 vhold_1 trim2_1 trim1_1 trim0_1 ibias_shaper_1 vdd vss kamfe_shaper
 xblr_1 shout_1 vblr_1 vhold_1 settle ibias_blr_1 vdd vss kamfe_blr
 cdisc_1 shout_1 0 50f
 
@@ -93,7 +93,7 @@ xcpz_2 vg2_2 plate_2 cap_cmim w=36.46u l=36.46u
 vplate_2 plate_far_2 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_2 plate_far_2 plate_2 50
 xpzamp_2 vg2_2 pzout_2 pzout_2 vr2_2 trim2_2 trim1_2 trim0_2 ibias_pzamp_2 vdd vss kamfe_pzamp
-xshaper_2 pzout_2 shout_2 shout_2 vhold_2 trim2_2 trim1_2 trim0_2 ibias_shaper_2 vdd vss kamfe_shaper
+xshaper_2 pzout_2 loop_2 loop_2 shout_2 vhold_2 trim2_2 trim1_2 trim0_2 ibias_shaper_2 vdd vss kamfe_shaper
 xblr_2 shout_2 vblr_2 vhold_2 settle ibias_blr_2 vdd vss kamfe_blr
 cdisc_2 shout_2 0 50f
 
@@ -120,7 +120,7 @@ xcpz_3 vg2_3 plate_3 cap_cmim w=36.46u l=36.46u
 vplate_3 plate_far_3 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_3 plate_far_3 plate_3 50
 xpzamp_3 vg2_3 pzout_3 pzout_3 vr2_3 trim2_3 trim1_3 trim0_3 ibias_pzamp_3 vdd vss kamfe_pzamp
-xshaper_3 pzout_3 shout_3 shout_3 vhold_3 trim2_3 trim1_3 trim0_3 ibias_shaper_3 vdd vss kamfe_shaper
+xshaper_3 pzout_3 loop_3 loop_3 shout_3 vhold_3 trim2_3 trim1_3 trim0_3 ibias_shaper_3 vdd vss kamfe_shaper
 xblr_3 shout_3 vblr_3 vhold_3 settle ibias_blr_3 vdd vss kamfe_blr
 cdisc_3 shout_3 0 50f
 
@@ -147,7 +147,7 @@ xcpz_4 vg2_4 plate_4 cap_cmim w=36.46u l=36.46u
 vplate_4 plate_far_4 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_4 plate_far_4 plate_4 50
 xpzamp_4 vg2_4 pzout_4 pzout_4 vr2_4 trim2_4 trim1_4 trim0_4 ibias_pzamp_4 vdd vss kamfe_pzamp
-xshaper_4 pzout_4 shout_4 shout_4 vhold_4 trim2_4 trim1_4 trim0_4 ibias_shaper_4 vdd vss kamfe_shaper
+xshaper_4 pzout_4 loop_4 loop_4 shout_4 vhold_4 trim2_4 trim1_4 trim0_4 ibias_shaper_4 vdd vss kamfe_shaper
 xblr_4 shout_4 vblr_4 vhold_4 settle ibias_blr_4 vdd vss kamfe_blr
 cdisc_4 shout_4 0 50f
 
@@ -174,7 +174,7 @@ xcpz_5 vg2_5 plate_5 cap_cmim w=36.46u l=36.46u
 vplate_5 plate_far_5 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_5 plate_far_5 plate_5 50
 xpzamp_5 vg2_5 pzout_5 pzout_5 vr2_5 trim2_5 trim1_5 trim0_5 ibias_pzamp_5 vdd vss kamfe_pzamp
-xshaper_5 pzout_5 shout_5 shout_5 vhold_5 trim2_5 trim1_5 trim0_5 ibias_shaper_5 vdd vss kamfe_shaper
+xshaper_5 pzout_5 loop_5 loop_5 shout_5 vhold_5 trim2_5 trim1_5 trim0_5 ibias_shaper_5 vdd vss kamfe_shaper
 xblr_5 shout_5 vblr_5 vhold_5 settle ibias_blr_5 vdd vss kamfe_blr
 cdisc_5 shout_5 0 50f
 
@@ -201,7 +201,7 @@ xcpz_6 vg2_6 plate_6 cap_cmim w=36.46u l=36.46u
 vplate_6 plate_far_6 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_6 plate_far_6 plate_6 50
 xpzamp_6 vg2_6 pzout_6 pzout_6 vr2_6 trim2_6 trim1_6 trim0_6 ibias_pzamp_6 vdd vss kamfe_pzamp
-xshaper_6 pzout_6 shout_6 shout_6 vhold_6 trim2_6 trim1_6 trim0_6 ibias_shaper_6 vdd vss kamfe_shaper
+xshaper_6 pzout_6 loop_6 loop_6 shout_6 vhold_6 trim2_6 trim1_6 trim0_6 ibias_shaper_6 vdd vss kamfe_shaper
 xblr_6 shout_6 vblr_6 vhold_6 settle ibias_blr_6 vdd vss kamfe_blr
 cdisc_6 shout_6 0 50f
 
@@ -228,7 +228,7 @@ xcpz_7 vg2_7 plate_7 cap_cmim w=36.46u l=36.46u
 vplate_7 plate_far_7 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_7 plate_far_7 plate_7 50
 xpzamp_7 vg2_7 pzout_7 pzout_7 vr2_7 trim2_7 trim1_7 trim0_7 ibias_pzamp_7 vdd vss kamfe_pzamp
-xshaper_7 pzout_7 shout_7 shout_7 vhold_7 trim2_7 trim1_7 trim0_7 ibias_shaper_7 vdd vss kamfe_shaper
+xshaper_7 pzout_7 loop_7 loop_7 shout_7 vhold_7 trim2_7 trim1_7 trim0_7 ibias_shaper_7 vdd vss kamfe_shaper
 xblr_7 shout_7 vblr_7 vhold_7 settle ibias_blr_7 vdd vss kamfe_blr
 cdisc_7 shout_7 0 50f
 

@@ -55,7 +55,7 @@ xcpz_a vg2_a plate_a cap_cmim w=36.46u l=36.46u
 vplate_a plate_far_a 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_a plate_far_a plate_a 50
 xpzamp_a vg2_a pzout_a pzout_a vr2_a trim2 trim1 trim0 ibias_pzamp_a vdd_pzamp vss kamfe_pzamp
-xshaper_a pzout_a shout_a shout_a vhold_a trim2 trim1 trim0 ibias_shaper_a vdd_shaper vss kamfe_shaper
+xshaper_a pzout_a loop_a loop_a shout_a vhold_a trim2 trim1 trim0 ibias_shaper_a vdd_shaper vss kamfe_shaper
 xblr_a shout_a vblr_a vhold_a settle ibias_blr_a vdd_blr vss kamfe_blr
 * discriminator input stand-in
 cdisc_a shout_a 0 50f
@@ -80,7 +80,7 @@ xcpz_b vg2_b plate_b cap_cmim w=36.46u l=36.46u
 vplate_b plate_far_b 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step66})
 rplate_b plate_far_b plate_b 50
 xpzamp_b vg2_b pzout_b pzout_b vr2_b trim2 trim1 trim0 ibias_pzamp_b vdd vss kamfe_pzamp
-xshaper_b pzout_b shout_b shout_b vhold_b trim2 trim1 trim0 ibias_shaper_b vdd vss kamfe_shaper
+xshaper_b pzout_b loop_b loop_b shout_b vhold_b trim2 trim1 trim0 ibias_shaper_b vdd vss kamfe_shaper
 xblr_b shout_b vblr_b vhold_b settle ibias_blr_b vdd vss kamfe_blr
 cdisc_b shout_b 0 50f
 
@@ -103,7 +103,7 @@ xcpz_c vg2_c plate_c cap_cmim w=36.46u l=36.46u
 vplate_c plate_far_c 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step13})
 rplate_c plate_far_c plate_c 50
 xpzamp_c vg2_c pzout_c pzout_c vr2_c trim2 trim1 trim0 ibias_pzamp_c vdd vss kamfe_pzamp
-xshaper_c pzout_c shout_c shout_c vhold_c trim2 trim1 trim0 ibias_shaper_c vdd vss kamfe_shaper
+xshaper_c pzout_c loop_c loop_c shout_c vhold_c trim2 trim1 trim0 ibias_shaper_c vdd vss kamfe_shaper
 xblr_c shout_c vblr_c vhold_c settle ibias_blr_c vdd vss kamfe_blr
 cdisc_c shout_c 0 50f
 
@@ -128,7 +128,7 @@ xcpz_d vg2_d plate_d cap_cmim w=36.46u l=36.46u
 vplate_d plate_far_d 0 pwl(0 {plate_level} {tstep} {plate_level} {tstep+10n} {plate_level+step80})
 rplate_d plate_far_d plate_d 50
 xpzamp_d vg2_d pzout_d pzout_d vr2_d trim_low trim_low trim_low ibias_pzamp_d vdd vss kamfe_pzamp
-xshaper_d pzout_d shout_d shout_d vhold_d trim_low trim_low trim_low ibias_shaper_d vdd vss kamfe_shaper
+xshaper_d pzout_d loop_d loop_d shout_d vhold_d trim_low trim_low trim_low ibias_shaper_d vdd vss kamfe_shaper
 xblr_d shout_d vblr_d vhold_d settle ibias_blr_d vdd vss kamfe_blr
 cdisc_d shout_d 0 50f
 

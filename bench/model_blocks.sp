@@ -35,14 +35,14 @@ chold_decouple_s vhold_s 0 10n
 * real-pole amplifier, loaded by the shaper, with a current into vg2
 ipz 0 vg2_p 0
 xpzamp vg2_p pzout_p pzout_p vr2 trim_low trim_high trim_high ibias_pzamp vdd vss kamfe_pzamp
-xshaper_p pzout_p shout_p shout_p vhold trim_low trim_high trim_high ibias_shaper vdd vss kamfe_shaper
+xshaper_p pzout_p loop_p loop_p shout_p vhold trim_low trim_high trim_high ibias_shaper vdd vss kamfe_shaper
 cw_pzout_p pzout_p vss 5f
 cw_shout_p shout_p vss 10f
 
 * shaper driven from a source in place of pzout
 vpz_source pz_far 0 0.45
 rpz_source pz_far pzout_s 50
-xshaper_s pzout_s shout_s shout_s vhold_s trim_low trim_high trim_high ibias_shaper_s vdd vss kamfe_shaper
+xshaper_s pzout_s loop_s loop_s shout_s vhold_s trim_low trim_high trim_high ibias_shaper_s vdd vss kamfe_shaper
 cw_shout_s shout_s vss 10f
 
 * discriminator, its input from a source with 10 ns edges

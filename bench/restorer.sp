@@ -60,7 +60,7 @@ rtrim2 vss trim2 1k
 vbreak hold_in hold_loop dc 0 ac 0
 ibreak 0 hold_loop dc 0 ac 0
 
-xshaper pzout shout_loop shout_loop hold_in trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
+xshaper pzout shaper_loop shaper_loop shout_loop hold_in trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
 xblr_loop shout_loop vblr hold_loop settle_loop ibias_loop vdd vss kamfe_blr
 
 * discriminator input stand-in

@@ -19,7 +19,7 @@ xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss 
 xinject in vinj strobe vdd vss kamfe_inject
 xcore in gate servo out vg2 settle ibias_core vdd vss kamfe_core
 xpzamp vg2 pzamp_drive pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
-xshaper pzout shaper_drive shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
+xshaper pzout shaper_drive shaper_loop shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
 xblr shout vblr blr_drive settle ibias_blr vdd vss kamfe_blr
 xdisc shout vth hit ibias_disc vdd vss kamfe_disc
 chit hit 0 20f
@@ -37,7 +37,7 @@ vbreak_pzamp pzout pzamp_drive dc 0 ac 0
 ibreak_pzamp 0 pzamp_drive dc 0 ac 0
 
 * shaper at its OTA output
-vbreak_shaper shout shaper_drive dc 0 ac 0
+vbreak_shaper shaper_loop shaper_drive dc 0 ac 0
 ibreak_shaper 0 shaper_drive dc 0 ac 0
 
 * restorer between its output and the shaper's reference input
@@ -122,7 +122,7 @@ foreach case cspa cspa_10pf pzamp shaper blr_fast blr_normal leak_fast_drawn lea
   end
   strcmp same $probe shaper
   if $same = 0
-    set input = shout
+    set input = shaper_loop
     set driver = shaper_drive
   end
   strcmp same $probe blr

@@ -5,7 +5,7 @@ xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss 
 xinject in vinj strobe vdd vss kamfe_inject
 xcore in in in out vg2 settle ibias_core vdd vss kamfe_core
 xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
-xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
+xshaper pzout loop loop shout vhold trim2 trim1 trim0 ibias_shaper vdd vss kamfe_shaper
 xblr shout vblr vhold settle ibias_blr vdd vss kamfe_blr
 xdisc shout vth hit ibias_disc vdd vss kamfe_disc
 
@@ -14,6 +14,7 @@ cw_in in vss 10f
 cw_out out vss 5f
 cw_vg2 vg2 vss 5f
 cw_pzout pzout vss 5f
+cw_loop loop vss 5f
 cw_shout shout vss 10f
 cw_vhold vhold vss 5f
 cw_vr2 vr2 vss 5f

@@ -5,10 +5,10 @@
 * stability bench can break the loop there.
 xota vr2 vg2 drive ibias vdd vss kamfe_ota
 
-* feedback resistor, 459 kOhm
-* 9 % short of 0.5 us on 1 pF, so that the middle trim code 3 peaks at 1.0 us at typical
-* with the amplifiers' delay
-xrf2 pzout vg2 vss rppd w=0.5u l=893.8u b=0
+* feedback resistor, 441 kOhm
+* 13 % short of 0.5 us on 1 pF, so that the middle trim code 3 peaks at 1.0 us at typical
+* with the amplifiers' delay and the shaper's output pole
+xrf2 pzout vg2 vss rppd w=0.5u l=858.0u b=0
 
 * feedback capacitor, (0.8 + 0.0575 code) pF
 xcf2 pzout vg2 cap_cmim w=23.04u l=23.04u

@@ -1,45 +1,45 @@
 * kamfe shaper
-.subckt kamfe_shaper pzout drive shout vhold trim2 trim1 trim0 ibias vdd vss
+.subckt kamfe_shaper pzout drive loop shout vhold trim2 trim1 trim0 ibias vdd vss
 
-* The amplifier's output has its own pin, joined to shout by the channel, so that the
+* The amplifier's output has its own pin, joined to loop by the channel, so that the
 * stability bench can break the loop there.
 xota vhold sum drive ibias vdd vss kamfe_ota
 
-* resistors, R1 50.5 kOhm, R3 233 kOhm, R2 40.5 kOhm
+* resistors, R1 48.5 kOhm, R3 224 kOhm, R2 38.9 kOhm
 * The DC gain is -R3/R1 = -4.6 about vhold. R2/R1 = 0.8 needs the smallest C1/C2 for two
 * real poles, so the shape does not move with the resistor ratio to first order. The
-* resistors are 9 % short of 0.5 us poles, so that the middle trim code 3 peaks at 1.0 us at
-* typical with the amplifiers' delay.
+* resistors are 13 % short of 0.5 us poles, so that the middle trim code 3 peaks at 1.0 us at
+* typical with the amplifiers' delay and the output pole.
 * Each resistor is two equal halves in parallel, and each capacitor two equal copies: at
 * the first impedance level the resistors' own noise gave 260 e of the ENC at fast.
-xr1a pzout middle vss rppd w=0.5u l=196.5u b=0
-xr1b pzout middle vss rppd w=0.5u l=196.5u b=0
-xr3a middle shout vss rppd w=0.5u l=904.7u b=0
-xr3b middle shout vss rppd w=0.5u l=904.7u b=0
-xr2a middle sum vss rppd w=0.5u l=157.1u b=0
-xr2b middle sum vss rppd w=0.5u l=157.1u b=0
+xr1a pzout middle vss rppd w=0.5u l=188.6u b=0
+xr1b pzout middle vss rppd w=0.5u l=188.6u b=0
+xr3a middle loop vss rppd w=0.5u l=868.5u b=0
+xr3b middle loop vss rppd w=0.5u l=868.5u b=0
+xr2a middle sum vss rppd w=0.5u l=150.8u b=0
+xr2b middle sum vss rppd w=0.5u l=150.8u b=0
 
 * feedback capacitor C2, 2 pF nominal: fixed 1.6 pF and 115 fF units
 * C1 and C2 are (0.8 + 0.0575 code) of nominal, on the same code as Cf2.
-xc2x shout sum cap_cmim w=23.04u l=23.04u
-xc2y shout sum cap_cmim w=23.04u l=23.04u
-xc2u0x shout c2unit0 cap_cmim w=6.14u l=6.14u
-xc2u0y shout c2unit0 cap_cmim w=6.14u l=6.14u
-xc2u1ax shout c2unit1 cap_cmim w=6.14u l=6.14u
-xc2u1ay shout c2unit1 cap_cmim w=6.14u l=6.14u
-xc2u1bx shout c2unit1 cap_cmim w=6.14u l=6.14u
-xc2u1by shout c2unit1 cap_cmim w=6.14u l=6.14u
-xc2u2ax shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2ay shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2bx shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2by shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2cx shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2cy shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2dx shout c2unit2 cap_cmim w=6.14u l=6.14u
-xc2u2dy shout c2unit2 cap_cmim w=6.14u l=6.14u
+xc2x loop sum cap_cmim w=23.04u l=23.04u
+xc2y loop sum cap_cmim w=23.04u l=23.04u
+xc2u0x loop c2unit0 cap_cmim w=6.14u l=6.14u
+xc2u0y loop c2unit0 cap_cmim w=6.14u l=6.14u
+xc2u1ax loop c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u1ay loop c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u1bx loop c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u1by loop c2unit1 cap_cmim w=6.14u l=6.14u
+xc2u2ax loop c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2ay loop c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2bx loop c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2by loop c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2cx loop c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2cy loop c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2dx loop c2unit2 cap_cmim w=6.14u l=6.14u
+xc2u2dy loop c2unit2 cap_cmim w=6.14u l=6.14u
 
 * C2 trim switches, on the virtual-ground side
-* An open unit's plate is tied to vss, so it does not float with shout.
+* An open unit's plate is tied to vss, so it does not float with loop.
 xms2b0 c2unit0 trim0 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xms2b1 c2unit1 trim1 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xms2b2 c2unit2 trim2 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -88,7 +88,15 @@ xminv1p trim1_n trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xminv2n trim2_n trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xminv2p trim2_n trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* output pole, 15 kOhm on 2.67 pF (4 MHz)
+* The amplifier's output stage is unfiltered above the loop's bandwidth, and it left 390 e of
+* the ENC above 10 MHz at fast. The pole sits outside the loop, so the restorer and the
+* discriminator see the filtered node. The 2.67 pF holds the resistor's own kT/C to about 50 e.
+xrpole loop shout vss rppd w=0.5u l=28.8u b=0
+xcpole shout vss cap_cmim w=42.2u l=42.2u
+
 * wire loads
+cw_loop loop vss 2f
 cw_middle middle vss 3f
 cw_sum sum vss 2f
 cw_c2unit0 c2unit0 vss 1f
