@@ -24,8 +24,10 @@ xminp first inp tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68
 xminn mirror inn tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * mirror load, 5 uA each
-xmloadd mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmloado first mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 16/2 um has the W/L of the output stage's fingers with four times their gate area: at
+* 8/1 um the loads' 1/f noise gave about 170 e of the ENC at fast.
+xmloadd mirror mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmloado first mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * output stage, 20 uA
 * four times the load and bias fingers, so the stage carries its sink's current at zero offset
