@@ -11,6 +11,10 @@ vsupply_bias vdd_bias vdd 0
 iref_source vdd iref 10u
 rref_source vdd iref 10meg
 
+* settle low in the operating point, and high through the start-up run as in reset
+vsettle settle_far 0 dc 0 pwl(0 0 {ramp} {vdd})
+rsettle settle_far settle 1k
+
 * drain shifts, 0 V here and +-0.2 V in the output-resistance runs
 vshift_core ibias_core core_in 0
 vshift_pzamp ibias_pzamp pzamp_in 0
@@ -28,10 +32,10 @@ xdiode_disc disc_in disc_in vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=
 * pole-zero amplifier input stand-in on VR2
 cvr2_load vr2 0 0.1p
 
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd_bias vss kamfe_bias
+xbias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd_bias vss kamfe_bias
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(vr2) v(iref) i(vsupply_bias) i(vshift_core) i(vshift_pzamp) i(vshift_shaper) i(vshift_blr) i(vshift_disc)
+.save v(vdd) v(vr2) v(xbias.vr2_raw) v(iref) i(vsupply_bias) i(vshift_core) i(vshift_pzamp) i(vshift_shaper) i(vshift_blr) i(vshift_disc)
 
 .control
 
@@ -46,6 +50,8 @@ let vr2_v = v(vr2)
 let supply_ua = -i(vsupply_bias)*1e6
 let overhead_ua = supply_ua - core_ua - pzamp_ua - shaper_ua - blr_ua - disc_ua
 let iref_v = v(iref)
+let vr2_filter_shift_mv = (v(vr2) - v(xbias.vr2_raw))*1000
+print vr2_filter_shift_mv
 print core_ua pzamp_ua shaper_ua blr_ua disc_ua vr2_v iref_v supply_ua overhead_ua
 set core = $&core_ua
 set pzamp = $&pzamp_ua

@@ -11,10 +11,10 @@ vground vss 0 0
 * bias blocks, one for the real-pole amplifier's set and one for the shaper driven alone
 iref_source vdd iref 10u
 riref_shunt vdd iref 10meg
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
+xbias iref vss vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
 iref_source_s vdd iref_s 10u
 riref_shunt_s vdd iref_s 10meg
-xbias_s iref_s vr2_s ibias_core_s ibias_pzamp_s ibias_shaper_s ibias_blr_s ibias_disc_s vdd vss kamfe_bias
+xbias_s iref_s vss vr2_s ibias_core_s ibias_pzamp_s ibias_shaper_s ibias_blr_s ibias_disc_s vdd vss kamfe_bias
 cw_vr2 vr2 vss 5f
 cw_vr2_s vr2_s vss 5f
 

@@ -8,7 +8,7 @@ vground vss 0 0
 * bias block for the core's current and VR2
 iref_source vdd iref 10u
 riref_shunt vdd iref 10meg
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
+xbias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
 cw_vr2 vr2 vss 5f
 
 * detector, 5 pF with 5 nA drawn

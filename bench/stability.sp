@@ -15,7 +15,7 @@ vground vss 0 0
 * Each break is a 0 V source with its positive side on the loop's input and a current source
 * into the driving side. With no AC on either, a break is a plain wire, so only the loop
 * under test is open.
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
+xbias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
 xinject in vinj strobe vdd vss kamfe_inject
 xcore in gate servo out vg2 settle ibias_core vdd vss kamfe_core
 xpzamp vg2 pzamp_drive pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp

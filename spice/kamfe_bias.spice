@@ -1,13 +1,15 @@
 * kamfe bias distribution
-.subckt kamfe_bias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss
+.subckt kamfe_bias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss
 
 * reference input, 10 uA from the bench
 * 2/6 um fingers are the unit of every mirror below, 1 uA each.
 * The NMOS pair is cascoded because an sg13_lv NMOS gains about 7 % between the 0.3 V of its
 * diode and the 0.7 V at pgate; the PMOS outputs move by 0.3 % for 0.2 V and need none.
-xmref reference reference vss vss sg13_lv_nmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+* The reference pair is drawn at four times the gate area of the units, because its 1/f
+* noise reaches VR2 through pgate.
+xmref reference reference vss vss sg13_lv_nmos w=40u l=12u ng=20 as=13.6p ad=13.6p ps=88u pd=88u
 xmrefc iref iref reference vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
-xmsink sink reference vss vss sg13_lv_nmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmsink sink reference vss vss sg13_lv_nmos w=40u l=12u ng=20 as=13.6p ad=13.6p ps=88u pd=88u
 xmsinkc pgate iref sink vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
 xmpdiode pgate pgate vdd vdd sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
 
@@ -20,19 +22,28 @@ xmdisc ibias_disc pgate vdd vdd sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=
 
 * VR2, 5 uA into 90 kOhm
 * The level follows rppd at +-10 %, which the pole-zero amplifier's input range takes.
-xmvr2 vr2_raw pgate vdd vdd sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
-xrvr2 vr2_raw vss vss rppd w=0.5u l=175.6u b=0
+* VR2 reaches shout with a gain of 4.6 from the restorer's corner up to the shaper's band, so
+* its source has the units' W/L at four times their gate area, for its 1/f noise. That
+* source carries 0.3 % less than five units, and the resistor is 0.3 % longer for it.
+xmvr2 vr2_raw pgate vdd vdd sg13_lv_pmos w=20u l=12u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xrvr2 vr2_raw vss vss rppd w=0.5u l=176.1u b=0
 
 * VR2 filter
-* 2 MOhm on 20 pF puts the corner at 4 kHz, far below the shaper's band, because VR2
+* 4 MOhm on 20 pF puts the corner at 2 kHz, far below the shaper's band, because VR2
 * reaches the output with the pole-zero amplifier's noise gain of three. At 40 kHz it
 * still gave 190 e of the ENC.
-xrfilter vr2_raw vr2 vss rppd w=0.5u l=3846u b=0
+xrfilter vr2_raw vr2 vss rppd w=0.5u l=7692u b=0
 * Four units of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
 xcfilter1 vr2 vss cap_cmim w=57.735u l=57.735u
 xcfilter2 vr2 vss cap_cmim w=57.735u l=57.735u
 xcfilter3 vr2 vss cap_cmim w=57.735u l=57.735u
 xcfilter4 vr2 vss cap_cmim w=57.735u l=57.735u
+
+* filter bypass while settle is high
+* VR2 starts from ground, and with the 2 kHz corner alone it would still be 2.6 mV short when
+* reset is released at slow. Off, the switch has VR2 on both sides and its gate 0.45 V below
+* them, so it leaks about 1 uV across the filter at fast.
+xmbypass vr2_raw settle vr2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 cw_pgate pgate vss 5f

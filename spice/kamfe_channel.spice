@@ -1,7 +1,7 @@
 * kamfe channel
 .subckt kamfe_channel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdd vss
 
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
+xbias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdd vss kamfe_bias
 xinject in vinj strobe vdd vss kamfe_inject
 xcore in in in out vg2 settle ibias_core vdd vss kamfe_core
 xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdd vss kamfe_pzamp
