@@ -344,8 +344,7 @@ upper = cf_array + [Capacitor(f"xcquiet{i}", "bias_quiet", "vdd", 57.735) for i 
     Capacitor("xchold", "servo_hold", "vss", 51.6),
     Capacitor("xcholdup", "servo_hold", "vdd", 25.8),
     Capacitor("xcreplica", "replica", "vss", 25.8),
-    Capacitor("xcf0", "f0_drain", "vss", 25.8),
-    Capacitor("xcvgf", "vgf", "vss", 25.8),
+    Capacitor("xcf0", "f0_drain", "vss", 8.2),
     Resistor("xrquiet", "bias_p", "bias_quiet", 7692, 80),
     Resistor("xrcascode", "cascode_n_raw", "cascode_n", 1923, 20),
 ]

@@ -97,11 +97,7 @@ xmf0 f0_drain nano_p vdd vdd sg13_lv_pmos w=1u l=10u m=2 as=0.34p ad=0.34p ps=2.
 xmfreplica f0_drain vgf replica vss sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvgf vdd f0_drain vgf vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvgfsink vgf nano_n vss vss sg13_lv_nmos w=1u l=40u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1 pF on f0_drain puts the replica loop's bandwidth below the shaper's band. With 0.1 pF
-* the replica's own noise gave 220 e of the ENC at fast, which only the drawn core's wiring
-* filtered. 1 pF on vgf holds it against the kick from Mf's gate when a pulse arrives.
-xcf0 f0_drain vss cap_cmim w=25.8u l=25.8u
-xcvgf vgf vss cap_cmim w=25.8u l=25.8u
+xcf0 f0_drain vss cap_cmim w=8.2u l=8.2u
 
 * constant of the pole-zero pair
 * each Mpz unit draws about f0 out of vg2 at rest, so N copies of the f0 source return it
