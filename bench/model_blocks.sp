@@ -14,10 +14,10 @@ vground_input vssi 0 0
 * bias blocks, one for the real-pole amplifier's set and one for the shaper driven alone
 iref_source vdda iref 10u
 riref_shunt vdda iref 10meg
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+xbias iref vssd vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
 iref_source_s vdda iref_s 10u
 riref_shunt_s vdda iref_s 10meg
-xbias_s iref_s vr2_s ibias_core_s ibias_pzamp_s ibias_shaper_s ibias_blr_s ibias_disc_s vdda vssa vssi kamfe_bias
+xbias_s iref_s vssd vr2_s ibias_core_s ibias_pzamp_s ibias_shaper_s ibias_blr_s ibias_disc_s vdda vssa vssi kamfe_bias
 cw_vr2 vr2 vssa 5f
 cw_vr2_s vr2_s vssa 5f
 
@@ -43,14 +43,14 @@ ipz 0 vg2_p 0 ac 1
 xcpz vg2_p out_stand cap_cmim w=36.46u l=36.46u
 vout_stand out_stand 0 0.35
 xpzamp vg2_p pzout_p pzout_p vr2 trim2 trim1 trim0 ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
-xshaper_p pzout_p shout_p shout_p vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+xshaper_p pzout_p loop_p loop_p shout_p vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
 cw_pzout_p pzout_p vssa 5f
 cw_shout_p shout_p vssa 10f
 
 * shaper driven from a source in place of pzout
 vpz_source pz_far 0 dc 0.45 ac 1
 rpz_source pz_far pzout_s 50
-xshaper_s pzout_s shout_s shout_s vhold_s trim2 trim1 trim0 ibias_shaper_s vdda vssa vddd vssd vssi kamfe_shaper
+xshaper_s pzout_s loop_s loop_s shout_s vhold_s trim2 trim1 trim0 ibias_shaper_s vdda vssa vddd vssd vssi kamfe_shaper
 cw_shout_s shout_s vssa 10f
 
 * discriminator, its input from a source with 10 ns edges

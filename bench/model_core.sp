@@ -11,7 +11,7 @@ vground_input vssi 0 0
 * bias block for the core's current and VR2
 iref_source vdda iref 10u
 riref_shunt vdda iref 10meg
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+xbias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
 cw_vr2 vr2 vssa 5f
 
 * detector, 5 pF with 5 nA drawn

@@ -18,11 +18,11 @@ vground_input vssi 0 0
 * Each break is a 0 V source with its positive side on the loop's input and a current source
 * into the driving side. With no AC on either, a break is a plain wire, so only the loop
 * under test is open.
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+xbias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
 xinject in vinj strobe vssa vddd vssd vssi kamfe_inject
 xcore in gate servo out vg2 settle ibias_core vdda vssa vddd vssd vssi kamfe_core
 xpzamp vg2 pzamp_drive pzout vr2 trim2 trim1 trim0 ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
-xshaper pzout shaper_drive shout vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+xshaper pzout shaper_drive shaper_loop shout vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
 xblr shout vblr blr_drive settle ibias_blr vdda vssa vddd vssd vssi kamfe_blr
 xdisc shout vth hit ibias_disc vdda vssa vddd vssd vssi kamfe_disc
 chit hit 0 20f
@@ -40,7 +40,7 @@ vbreak_pzamp pzout pzamp_drive dc 0 ac 0
 ibreak_pzamp 0 pzamp_drive dc 0 ac 0
 
 * shaper at its OTA output
-vbreak_shaper shout shaper_drive dc 0 ac 0
+vbreak_shaper shaper_loop shaper_drive dc 0 ac 0
 ibreak_shaper 0 shaper_drive dc 0 ac 0
 
 * restorer between its output and the shaper's reference input
@@ -125,7 +125,7 @@ foreach case cspa cspa_10pf pzamp shaper blr_fast blr_normal leak_fast_drawn lea
   end
   strcmp same $probe shaper
   if $same = 0
-    set input = shout
+    set input = shaper_loop
     set driver = shaper_drive
   end
   strcmp same $probe blr

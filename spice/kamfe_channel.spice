@@ -1,11 +1,11 @@
 * kamfe channel
 .subckt kamfe_channel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdda vssa vddd vssd vssi
 
-xbias iref vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
+xbias iref settle vr2 ibias_core ibias_pzamp ibias_shaper ibias_blr ibias_disc vdda vssa vssi kamfe_bias
 xinject in vinj strobe vssa vddd vssd vssi kamfe_inject
 xcore in in in out vg2 settle ibias_core vdda vssa vddd vssd vssi kamfe_core
 xpzamp vg2 pzout pzout vr2 trim2 trim1 trim0 ibias_pzamp vdda vssa vddd vssd vssi kamfe_pzamp
-xshaper pzout shout shout vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
+xshaper pzout loop loop shout vhold trim2 trim1 trim0 ibias_shaper vdda vssa vddd vssd vssi kamfe_shaper
 xblr shout vblr vhold settle ibias_blr vdda vssa vddd vssd vssi kamfe_blr
 xdisc shout vth hit ibias_disc vdda vssa vddd vssd vssi kamfe_disc
 
@@ -14,6 +14,7 @@ cw_in in vssi 10f
 cw_out out vssa 5f
 cw_vg2 vg2 vssa 5f
 cw_pzout pzout vssa 5f
+cw_loop loop vssa 5f
 cw_shout shout vssa 10f
 cw_vhold vhold vssa 5f
 cw_vr2 vr2 vssa 5f
