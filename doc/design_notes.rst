@@ -36,6 +36,8 @@ Pole-zero amplifier and shaper
 - **Open trim plates below ground.** A floating open unit followed ``pzout`` to -0.09 V on large pulses and its switch passed charge. Open units are now tied to ``vss`` through the inverted trim bit, and the shaper's C1 switches sit on the ``middle`` side.
 - **Peaking time 1.034 us at code 3 in the whole channel.** The core adds delay that the amplifiers' own bench does not see, and the corners then needed codes beyond the range at slow. Every time-constant resistor was cut by 3.4 % more, so code 3 peaks at 1.00 us at typical, and the trim search picks code 0 at slow and 7 at fast, each within 0.005 us of 1.0 us (``signoff sim signoff/kamfe.toml gain --corner slow`` and ``--corner fast``).
 - **Peaking time 1.09 us at code 3.** The amplifiers added 115 ns. The Miller capacitor went from 2 to 1 pF (about 60 ns of delay) and every time-constant resistor was cut by 6 %, so codes 3 and 4 give 0.975 and 1.028 us (``bench/amplifiers_trim.sp``).
+- **Noise above 10 MHz.** Integrated to 10 GHz, 21 % of the noise power at fast lay above 10 MHz, from the shaper OTA's output stage, which its loop leaves unfiltered above its bandwidth: 858.3 e at 5 pF on the schematic (``signoff sim signoff/kamfe.toml noise --corner fast --schematic``). A 15 kOhm and 2.67 pF pole (about 4 MHz) after the shaper's loop, ahead of the restorer and the discriminator, took it to 759 e and the share above 10 MHz to 0.5 %. Its delay moved typical onto code 2 (0.988 us), so the shaper's resistors and Rf2 are 4 % shorter: code 3 peaks at 1.016 us at typical (``... gain --corner tt``).
+- **OTA loads' flicker.** The 8/1 um mirror loads of the OTA gave about 170 e at fast; 16/2 um loads (the output fingers' W/L at four times their area) took the ENC to about 743 e (single-case run at fast, 5 pF, leakage drawn).
 
 Baseline restorer and bias
 --------------------------
@@ -47,6 +49,9 @@ Baseline restorer and bias
 - **VR2 filter capacitor too large to draw.** Its two 10 pF plates exceeded the kit's largest MIM device (5625 um2, MIM.g), as the core's did; they are four of 5 pF now.
 - **Every bias output 8 % high.** The bias block's NMOS mirror had the drain effect above. It is cascoded now, leaving +1 %.
 - **VR2 gave 190 e of ENC.** Its 400 kOhm and 10 pF filter put the corner at 40 kHz, inside the reach of the pole-zero amplifier's noise gain. It is 2 MOhm and 20 pF now (4 kHz).
+- **A slower VR2 filter barely helped.** Halving the filter's corner took 8 e off, because 93 % of VR2's noise was the flicker of ``xmvr2`` and of the reference pair, which passes between the restorer's corner (about 340 Hz) and the filter's. Those devices have four times their gate area now, and the filter's 2 kHz corner is bypassed while ``settle`` is high, so VR2 settles in 17.8 us at slow: 695.5 e at fast with the designed capacitors below, 726.9 e without them (``... noise --corner fast --schematic``).
+- **Designed decoupling of ``f0_drain`` broke start-up (first attempt on the VGF replica).** 1 pF on ``f0_drain`` and on ``vgf`` took 30 e off at fast, but ``f0_drain`` charges only through f0 (2 nA), and at slow ``vgf`` was still 0.426 V against 0.550 V when reset was released: 13.3 and 90.4 mV of baseline error against 5 (``... startup --corner slow``). The capacitors were removed. A replica scaled K times, which charges K times faster and makes 1/K of the noise power, is the next attempt.
+- **MOS gate capacitors leak too much for the filters.** At fast and 70 C the kit's thin-oxide NMOS leaks 16 pA/um2 at 0.45 V and 3.4 nA/um2 at 1.32 V, which through 2 to 4 MOhm shifts VR2 by millivolts, so the bias and VR2 filters stay MIM.
 
 Benches
 -------
