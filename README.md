@@ -3,13 +3,15 @@
 kamfe is a one-channel charge readout IP for a pixelated neutron imaging chip in IHP SG13G2. A folded-cascode charge-sensitive preamplifier with MOSFET feedback and a matched-MOSFET pole-zero pair feeds a real-pole amplifier, a CR-(RC)^2 shaper with a baseline restorer, and a ground-sensing discriminator. A test injector and a SystemVerilog sequencer let a tester fire known charges and count the hits.
 
 ```
- detector      kamfe_core          kamfe_pzamp       kamfe_shaper      kamfe_disc
- Cdet, diode -> CSPA, Cf || Mf  ->  Cpz || Mpz  ->    MFB (RC)^2    ->  PMOS SF, pair  -> hit -> kamfe_sequencer
-     in          leakage servo      Rf2 || Cf2          |  vhold           | vth
+ detector      kamfe_core          kamfe_pzamp       kamfe_shaper          kamfe_disc
+ Cdet, diode -> CSPA, Cf || Mf  ->  Cpz || Mpz  ->    MFB (RC)^2, RC pole -> PMOS SF, pair  -> hit -> kamfe_sequencer
+     in          leakage servo      Rf2 || Cf2          |  vhold               | vth
                  ^                                   kamfe_blr <- vblr
  vinj -> kamfe_inject (Cinj) <- strobe (sequencer)   settle (sequencer) -> kamfe_blr, servo
                   kamfe_bias <- iref: every bias current and VR2
 ```
+
+The channel has three grounds and two supplies: `vssi` is the input ground and the substrate (M1's source, the replica's input finger, the injector's ground switch and every substrate tap, joined to the detector's return at one point), `vdda`/`vssa` feed every other analog stage and are the references' ground, and `vddd`/`vssd` feed the stages that switch full swing. Every NMOS body is `vssi`.
 
 The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical copies Mpz carry the same gate voltage, so the current that Mpz takes from `out` into the real-pole amplifier's virtual ground tracks Mf's recovery at every signal size. The leakage servo's output devices have four copies into the same node, so the servo's own current leaves no tail. Every block is a hand-written subcircuit in `spice/` with the reasons for its sizes beside the devices; `spice/kamfe_channel.spice` is the top.
 
