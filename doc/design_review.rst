@@ -103,20 +103,20 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - the noise bench integrates from 1 Hz to 10 GHz and prints the shares below 1 kHz and above 10 MHz; a real pole on ``shout`` outside the shaper's loop
      - ``bench/noise.sp``, rows enc_5pf and enc_10pf, and the own row enc_5pf_margin (700 e), in ``signoff/kamfe.toml`` and ``signoff/kamfe_schematic.toml``
    * - 21, ENC signed on the extracted core though bound to the schematic
-     - designed decoupling of ``vgf`` and ``f0_drain``; the ENC and the offset sigma judged on the schematic as well
+     - the ENC and the offset sigma judged on the schematic as well; designed decoupling of ``f0_drain`` broke start-up at slow and is not landed (``doc/design_notes.rst``)
      - ``signoff/kamfe_schematic.toml`` (no layout key): rows enc_5pf, enc_10pf, enc_5pf_margin and offset_sigma
    * - 22, one supply and one ground
      - input ground ``vssi``, analog ``vdda``/``vssa`` and switching ``vddd``/``vssd``; the detector returns to ``vssi``
      - ``bench/rails.sp``: own rows rails_vdda, rails_vssa, rails_vddd and rails_vssd at every corner
    * - 23, servo class-AB idle not controlled
-     - idle held near 0.3 nA by saturated devices
-     - ``bench/cspa.sp``: own rows servo_idle_low and servo_idle_high
+     - idle held near 0.3 nA by saturated devices; not landed, because no sg13_lv NMOS carrying it keeps 4 Ut at fast (``doc/design_notes.rst``)
+     - ``bench/cspa.sp``: own rows servo_idle_low and servo_idle_high, listed in ``signoff/pending``
    * - 24, fast-mode switch leaks into the hold node
      - the switched current spills to a diode while ``settle`` is low
-     - ``bench/cspa.sp``: own row mf_dc_current
+     - ``bench/cspa.sp``: own row mf_dc_current, listed in ``signoff/pending``
    * - 25, servo integrator at its floor at fast
      - every nanoampere node of the servo 4 Ut or more from its rail
-     - ``bench/cspa.sp``: own rows servo_headroom (100 mV, from a transient) and mf_dc_current
+     - ``bench/cspa.sp``: own rows servo_headroom (100 mV, from a transient) and mf_dc_current, listed in ``signoff/pending``
    * - 26, drawn input in three pieces
      - pins side by side at one edge beside M1
      - the redrawn core, with an own check of the pin spacing (next issue of work, not built yet)
@@ -140,7 +140,7 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - ``bench/channel.py`` prints threshold_mv and threshold_fc_typical at every corner
    * - 33, model's amplifier parameters fitted on the whole chain
      - the gains and poles from runs of the amplifiers alone
-     - ``bench/model.py`` (see ``signoff/pending``)
+     - ``bench/model.py`` fits the real-pole amplifier and the shaper from ``bench/model_blocks.sp`` at the die's code; rows model_13fc, model_33fc and model_66fc
    * - 34, core area
      - half the area or less, MIM over devices
      - ``kamfe_core.area_um2`` after the redrawn core (not built yet)
@@ -155,7 +155,7 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - ``bench/rails.sp``, which also prints the input ground's own step for the datasheet
    * - 38, ENC budget taken from the wrong netlist
      - budget from the schematic over the whole band, every lever of the plan
-     - own row enc_5pf_margin (700 e) on both netlists
+     - own row enc_5pf_margin (700 e) on both netlists, listed in ``signoff/pending`` until the servo's and the replica's levers land
    * - 39, a slower VR2 filter breaks start-up
      - the filter resistor bypassed while ``settle`` is high
      - ``bench/startup.sp``, rows startup_baseline_error and startup_baseline_error_reversed
