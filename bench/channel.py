@@ -159,6 +159,14 @@ def run(deck_text, folder, name):
     return finish_ngspice(*start_ngspice(deck_text, folder, name), folder, name)
 
 
+def stop_ngspice(running):
+    """Ends every process still running, by name, and closes its log."""
+    for process, log in running.values():
+        process.kill()
+        process.wait()
+        log.close()
+
+
 def run_together(decks, folder):
     """Figures of several decks run at once, by name; every process is ended on an error."""
     running = {name: start_ngspice(text, folder, name) for name, text in decks.items()}
@@ -167,10 +175,7 @@ def run_together(decks, folder):
         for name in list(running):
             found[name] = finish_ngspice(*running.pop(name), folder, name)
     finally:
-        for process, log in running.values():
-            process.kill()
-            process.wait()
-            log.close()
+        stop_ngspice(running)
     return found
 
 

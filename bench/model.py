@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from channel import (BenchError, compose, figures, finish_ngspice, require,  # noqa: E402
-                     start_ngspice)
+                     start_ngspice, stop_ngspice)
 
 PZ_UNITS = 4
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
@@ -478,10 +478,7 @@ def simulate(root, header, netlist, folder, thermal_voltage):
             for name in finished:
                 found[name] = finish_ngspice(*running.pop(name), folder, name)
     finally:
-        for process, log in running.values():
-            process.kill()
-            process.wait()
-            log.close()
+        stop_ngspice(running)
     return found
 
 
