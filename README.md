@@ -17,7 +17,22 @@ The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical cop
 
 ## Status
 
-The whole channel is built on transistors, the CSPA core is drawn, and every bench simulates the core's extracted netlist. Every row of the specification is met at the three corners, and `signoff run --release` ends SIGNOFF PASS on both configurations. The S-curve width, a stretch row, is missed at fast (0.312 fC against 0.3). The four planted faults are caught. `doc/crossings.rst` records the crossings, where VR2 leaves its window at two of them; that case stands in `signoff/pending`.
+The whole channel is built on transistors, the CSPA core is drawn, and every bench of `signoff/kamfe.toml` simulates the core's extracted netlist. The channel now has split rails (`bench/rails.sp` holds each rail's step at `shout` to 13 mV), its noise is integrated from 1 Hz to 10 GHz on both netlists (`signoff/kamfe_schematic.toml` judges the ENC and the offset sigma on the schematic), the threshold is set 13 fC above the baseline at each corner's own gain, and the trim search refuses a dead or unsettled pulse. Still open in `signoff/pending`: the leakage servo's idle, headroom and Mf-current rows (no sg13_lv NMOS carrying the idle keeps 4 Ut at fast; two attempts are recorded in `doc/design_notes.rst`), the project's 700 e margin on the ENC at fast (701.0 e extracted, 726.9 e schematic), and VR2 at two crossings (`doc/crossings.rst`).
+
+The figures in the tables below come from the release run on commit 78df030, before this round's changes, and are kept until the next full release run. This round's own figures, each from a named run:
+
+| Figure | Slow | Typical | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| ENC at 5 / 10 pF, 1 Hz to 10 GHz, extracted core (e) | | 589.2 / 652.1 | 701.0 / 766.5 | 800 / 900, own 700 | `.ci/run` on a clean clone of 5689aa8 |
+| ENC at 5 / 10 pF, 1 Hz to 10 GHz, schematic (e) | 556.4 / 616.9 | 605.3 / 666.2 | 726.9 / 790.7 | 800 / 900, own 700 | `signoff sim signoff/kamfe.toml noise --corner C --schematic` before the rails were merged |
+| Share of noise power below 1 kHz / above 10 MHz at 5 pF, extracted (%) | | 6.3 / 0.39 | 5.7 / 0.56 | | `.ci/run` on 5689aa8 |
+| Step at `shout` for 1 mV on `vdda` / 1 mV on `vssa` / 10 mV on `vddd` / 10 mV on `vssd` (mV, extracted) | 0.53 / 4.43 / 0.007 / 0.004 | 0.53 / 4.60 / 0.008 / 0.071 | 0.60 / 4.75 / 0.009 / 2.01 | 13 | `signoff sim signoff/kamfe.toml rails --corner C` on the split rails before the noise merge |
+| Input ground's own step, 1 mV on `vssi` against the detector's return (mV, extracted) | 27.2 | 29.6 | 32.1 | | the same |
+| Threshold set by the channel command (mV, and fC at the typical 4.90 mV/fC) | 219.6 (14.3 fC) | 212.9 (12.96 fC) | | | `signoff sim signoff/kamfe.toml channel --corner slow` and `.ci/run` on 5689aa8 |
+| Trim code with the leakage drawn / sourced | 0 / 0 | 3 / 3 | 7 / 7 | equal | the channel command |
+| S-curve width, model (fC, stretch) | | 0.265 | 0.265 | 0.3 | `signoff sim signoff/kamfe.toml model --corner tt` and `--corner fast` |
+
+The published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core; over 1 Hz to 10 GHz the same circuit read 858.3 e on the schematic at fast.
 
 ## Results
 
