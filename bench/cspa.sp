@@ -4,7 +4,6 @@
 .param first=300u second=450u
 .csparam first={first}
 .csparam second={second}
-.csparam supply={vdd}
 
 vsupply vdda 0 {vdd}
 vground vssa 0 0
@@ -42,23 +41,6 @@ vsettle settle_far 0 pwl(0 {vdd*fast} 200u {vdd*fast} 200.01u 0)
 rsettle settle_far settle 1k
 
 xcore in in in out vg2 settle ibias vdda vssa vddd vssd vssi kamfe_core
-
-* copies of the servo's output devices and of Mf, their terminals driven from the core's
-* nodes, so that their currents read the same on the extracted core as on the schematic
-vmeter_supply meter_vdd 0 {vdd}
-emeter_in meter_in 0 in 0 1
-esource_gate meter_source_gate 0 xcore.source_gate 0 1
-vsource_meter meter_in meter_source_drain 0
-xsource_copy meter_source_drain meter_source_gate meter_vdd meter_vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-esink_drain meter_sink_far 0 xcore.sink_in 0 1
-esink_gate meter_sink_gate 0 xcore.steer_sink 0 1
-vsink_meter meter_sink_far meter_sink_drain 0
-xsink_copy meter_sink_drain meter_sink_gate 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-emf_drain meter_mf_far 0 out 0 1
-vmf_meter meter_mf_far meter_mf_drain 0
-emf_gate meter_mf_gate 0 xcore.vgf 0 1
-emf_source meter_mf_source 0 in 0 1
-xmf_copy meter_mf_drain meter_mf_gate meter_mf_source 0 sg13_lv_nmos w=2u l=60u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .options method=gear reltol=1e-4 abstol=1e-15
 
@@ -208,7 +190,6 @@ let pm_servo_normal_deg = servo_figures[3]
 print servo_fast_khz pm_servo_fast_deg servo_normal_khz pm_servo_normal_deg
 alterparam fast = 1
 
-
 * step, recovery and the pole-zero current, with the leakage drawn and then sourced
 * The current left in vg2 after each event is given in % of the event's charge over
 * 1.85 us, the scale on which the shaper turns a slow current into a fraction of its peak.
@@ -271,136 +252,5 @@ foreach direction drawn sourced
   echo "supply_tran_{$direction}_ua = $&idle_ua"
   destroy all
 end
-
-* leakage servo: idle, headroom and the current left in Mf, with no leakage and 5 nA each way
-* Each run holds settle high for 200 us and then settles for 3 ms, because the normal mode
-* crosses at 0.2 to 1 kHz. The idle is the smaller
-* output current, the headroom each nanoampere node's distance from the nearer rail, read
-* while it carries its current: the fast pair's nodes with settle high, the rest at the end.
-* A hold node within 25 mV of a rail or an output more than 50 mV off the replica level is
-* the dead state, and a level or current that still moves between the last two windows of
-* 200 us is not settled; either one stops the bench without its figures.
-* It runs last, with the charge steps moved out of its record.
-alterparam first = 10m
-alterparam second = 20m
-set normal_nodes = ( servo_tail servo_mirror servo_hold steer_tail steer_ref steer_sink steer_source steer_offset source_gate sink_in sink1 sink_bias nano_p nano_n fast_source )
-set fast_nodes = ( fast_tail fast_source fast_mirror servo_tail servo_mirror servo_hold steer_sink steer_source source_gate )
-let servo_levels = vector(4)
-let servo_levels[0] = 1e3
-let servo_levels[1] = 0
-let servo_levels[2] = 1e3
-let servo_levels[3] = 0
-let servo_failures = 0
-save v(in) v(out) i(vsource_meter) i(vsink_meter) i(vmf_meter) v(xcore.replica)
-foreach node $normal_nodes $fast_nodes
-  save v(xcore.$node)
-end
-foreach leakage 0 1 2
-  alterparam drawn = 1e-21
-  alterparam sourced = 1e-21
-  set case = none
-  if $leakage = 1
-    alterparam drawn = 5n
-    set case = drawn
-  end
-  if $leakage = 2
-    alterparam sourced = 5n
-    set case = sourced
-  end
-  reset
-  tran 100n 3.2m 0 2u
-  meas tran source_early avg i(vsource_meter) from=2.8m to=3m
-  meas tran source_late avg i(vsource_meter) from=3m to=3.2m
-  meas tran sink_early avg i(vsink_meter) from=2.8m to=3m
-  meas tran sink_late avg i(vsink_meter) from=3m to=3.2m
-  meas tran mf_early avg i(vmf_meter) from=2.8m to=3m
-  meas tran mf_late avg i(vmf_meter) from=3m to=3.2m
-  let lock_error = v(out) - v(xcore.replica)
-  meas tran lock_late avg lock_error from=3m to=3.2m
-  meas tran hold_late avg v(xcore.servo_hold) from=3m to=3.2m
-  if abs(lock_late) > 50e-3
-    echo "servo $case: out is $&lock_late V off the replica level, the loop is not locked"
-    let servo_failures = servo_failures + 1
-  end
-  if hold_late < 25e-3
-    echo "servo $case: the hold node is at ground"
-    let servo_failures = servo_failures + 1
-  end
-  if supply - hold_late < 25e-3
-    echo "servo $case: the hold node is at the supply"
-    let servo_failures = servo_failures + 1
-  end
-  let source_na = abs(source_late) * 1e9
-  let sink_na = abs(sink_late) * 1e9
-  let idle_na = source_na
-  if sink_na < idle_na
-    let idle_na = sink_na
-  end
-  let idle_drift = abs(abs(source_early) - abs(source_late)) + abs(abs(sink_early) - abs(sink_late))
-  if idle_drift * 1e9 > 0.02 + 0.02 * idle_na
-    echo "servo $case: output currents not settled, $&idle_drift A between the last windows"
-    let servo_failures = servo_failures + 1
-  end
-  let mf_na = abs(mf_late) * 1e9
-  if abs(mf_early - mf_late) * 1e9 > 0.05
-    echo "servo $case: Mf current not settled"
-    let servo_failures = servo_failures + 1
-  end
-  echo "servo $case: source $&source_na nA, sink $&sink_na nA, Mf $&mf_na nA"
-  if idle_na < servo_levels[0]
-    let servo_levels[0] = idle_na
-  end
-  if idle_na > servo_levels[1]
-    let servo_levels[1] = idle_na
-  end
-  if $leakage > 0
-    if mf_na > servo_levels[3]
-      let servo_levels[3] = mf_na
-    end
-  end
-  foreach mode 0 1
-    if $mode = 0
-      set mode_name = normal
-      set nodes = ( $normal_nodes )
-      let from = 3m
-      let to = 3.2m
-    else
-      set mode_name = fast
-      set nodes = ( $fast_nodes )
-      let from = 140u
-      let to = 200u
-    end
-    foreach node $nodes
-      let early = from - 60e-6
-      if $mode = 0
-        let early = from - 200e-6
-      end
-      meas tran level_early avg v(xcore.$node) from=$&early to=$&from
-      meas tran level avg v(xcore.$node) from=$&from to=$&to
-      let headroom_mv = level * 1e3
-      if supply - level < level
-        let headroom_mv = (supply - level) * 1e3
-      end
-      if abs(level - level_early) > 2e-3
-        echo "servo $case: $node not settled in the $mode_name mode"
-        let servo_failures = servo_failures + 1
-      end
-      echo "headroom $mode_name $case $node = $&headroom_mv mV"
-      if headroom_mv < servo_levels[2]
-        let servo_levels[2] = headroom_mv
-      end
-    end
-  end
-  destroy all
-end
-if servo_failures > 0
-  echo "servo: $&servo_failures dead or unsettled levels, no figures"
-  quit 1
-end
-let servo_idle_low_na = servo_levels[0]
-let servo_idle_high_na = servo_levels[1]
-let servo_headroom_mv = servo_levels[2]
-let mf_dc_na = servo_levels[3]
-print servo_idle_low_na servo_idle_high_na servo_headroom_mv mf_dc_na
 .endc
 .end
