@@ -27,6 +27,7 @@ Core
 - **MIM device too large to draw.** The source-gate filter's two 10 pF capacitors exceeded the kit's largest MIM device (5625 um2, MIM.g); they are four of 5 pF now.
 - **Servo margin lost to the drawn tracks.** In the first drawn core each of the servo's nanoampere nodes carried 250 to 500 fF of track, which took 7 to 9 degrees from its margin, and the tracks beside ``high`` and ``vg2`` coupled 90 fF into them. The servo's two rows now face one channel with those nodes at its short end, and grounded Metal3 runs between neighbouring tracks (figures from runs on drafts of the extracted core that were not kept).
 - **ENC of 844 e at fast.** With the die's trim code the gain at fast falls to 4.38 mV/fC, and the ENC at 5 pF rose to 844 e on the extracted core and 865 e on the schematic (``signoff run signoff/kamfe.toml``; ``signoff sim signoff/kamfe.toml noise --corner fast --schematic``), against 744 e on the fixed code 3. The largest shares were the servo's output device into ``in`` (322 e, about 70 % of it the shot noise of the leakage current it carries), Rf2 (259 e), the shaper OTA (416 e together, 245 e of it the bias diode and the bias block's mirror, which the output sink copies) and the shaper's resistors (264 e, R2 alone 214 e). First attempt: a 1 MOhm and 5 pF filter between the OTA's bias diode and its tail and sink, 810 e (``signoff sim signoff/kamfe.toml noise --corner fast``, extracted core), and 867 e at 10 pF, so the 10 pF row was met. Second attempt: the shaper at half its impedance level, each resistor two equal halves in parallel and each capacitor two equal copies, so its resistors' noise voltage falls by the square root of 2 and the time constants, ratios and trim steps stay as they were: 782 e at 5 pF and 841 e at 10 pF (same command, extracted core), with the shaper's margin at 72.8 degrees (``signoff sim signoff/kamfe.toml stability --corner fast``). Larger servo output devices would cut their flicker but put the class-AB gate pole below the servo's fast-mode crossover.
+
 - **Bench charge 6 % low.** ngspice's default largest step under-resolved the 66 fC edge; ``bench/cspa.sp`` sets a 0.1 us largest step.
 
 Pole-zero amplifier and shaper
