@@ -30,7 +30,7 @@ The figures in the tables below come from the release run on commit 78df030, bef
 | Input ground's own step, 1 mV on `vssi` against the detector's return (mV, extracted) | 27.2 | 29.6 | 32.1 | | the same |
 | Threshold set by the channel command (mV, and fC at the typical 4.90 mV/fC) | 219.6 (14.3 fC) | 212.9 (12.96 fC) | | | `signoff sim signoff/kamfe.toml channel --corner slow` and `.ci/run` on 5689aa8 |
 | Trim code with the leakage drawn / sourced | 0 / 0 | 3 / 3 | 7 / 7 | equal | the channel command |
-| S-curve width, model (fC, stretch) | | 0.265 | 0.265 | 0.3 | `signoff sim signoff/kamfe.toml model --corner tt` and `--corner fast` |
+| S-curve width, model (fC, stretch) | | 0.265 (before the noise merge) | 0.265 | 0.3 | `signoff sim signoff/kamfe.toml model --corner tt` and `--corner fast` |
 
 The published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core; over 1 Hz to 10 GHz the same circuit read 858.3 e on the schematic at fast.
 
