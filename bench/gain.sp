@@ -15,7 +15,11 @@
 .csparam tstep={tstep}
 .csparam charge={charge}
 
+* A plain op ahead of each transient: at slow on the extracted core the transient's own
+* operating point failed every stepping method and fell into the dead state, while op
+* converges and hands the transient its solution as the first guess.
 .control
+op
 tran 5n 30u 0 20n
 
 * pulse

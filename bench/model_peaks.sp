@@ -16,6 +16,9 @@
 .save v(shout)
 .csparam tstep={tstep}
 
+* A plain op ahead of each transient: at slow on the extracted core the transient's own
+* operating point failed every stepping method and fell into the dead state, while op
+* converges and hands the transient its solution as the first guess.
 .control
 let before = tstep - 2u
 let after = tstep + 5u
@@ -23,6 +26,7 @@ let record_end = tstep + 6u
 foreach charge 13 33 66
   alterparam charge = {$charge}f
   reset
+  op
   tran 5n $&record_end
   meas tran base avg v(shout) from=$&before to=$&tstep
   meas tran top max v(shout) from=$&tstep to=$&after

@@ -18,6 +18,9 @@
 * a 13 fC pulse at the same detector and leakage. The band runs from 1 Hz to 10 GHz, where
 * the density has fallen away at both ends; the shares below 1 kHz and above 10 MHz are
 * printed beside it, because either one growing means the band has moved.
+* A plain op ahead of each transient: at slow on the extracted core the transient's own
+* operating point failed every stepping method and fell into the dead state, while op
+* converges and hands the transient its solution as the first guess.
 .control
 set sqrnoise
 let worst = vector(2) * 0
@@ -38,6 +41,7 @@ foreach detector 5p 10p
       alterparam sourced = 5n
     end
     reset
+    op
     tran 5n 30u 0 20n
     meas tran base avg v(shout) from=$&before to=$&tstep
     meas tran peak max v(shout) from=$&tstep to=$&after

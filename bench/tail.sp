@@ -23,6 +23,9 @@
 * A largest step of 100 ns: the default, the print step of 10 ns, made each run four times
 * longer and moved no figure by more than 0.003 % of the peak.
 * The mismatch row reads the 13 fC tail alone, so its samples skip 66 fC.
+* A plain op ahead of each transient: at slow on the extracted core the transient's own
+* operating point failed every stepping method and fell into the dead state, while op
+* converges and hands the transient its solution as the first guess.
 .control
 set charges = ( 13f 66f )
 if only_13fc = 1
@@ -42,6 +45,7 @@ foreach direction 1 2
   end
   alterparam charge = 1e-21
   reset
+  op
   tran 10n 330u 0 100n
   linearize v(shout)
   set reference = $curplot
@@ -57,6 +61,7 @@ foreach direction 1 2
   foreach charge $charges
     alterparam charge = $charge
     reset
+    op
     tran 10n 330u 0 100n
     linearize v(shout)
     let response = v(shout) - {$reference}.v(shout)

@@ -1,7 +1,8 @@
 * Trim search: the die's code is the one whose 13 fC peaking time at 5 pF is nearest
 * 1.0 us. The deck's charge source and detector take 13 fC and 5 pF while search is 1.
-* The walk starts at the middle code and stops one code past the crossing, because the
-* peaking time rises with the code.
+* The first run is at the middle code and the second jumps by the typical 45 ns a code;
+* the walk then goes on a code at a time until both codes beside the crossing have run,
+* because the peaking time rises with the code.
 * A run whose pulse is under half of 13 fC at 5 mV/fC, or peaks outside 0.5 to 2 us, is a
 * dead or unsettled channel: the search stops the deck rather than choose a code from it.
 .control
@@ -11,6 +12,8 @@ let search_state[1] = 0
 let search_state[2] = -1
 let search_state[3] = 1
 let search_state[4] = 1
+let search_visited = vector(8) * 0
+let search_step_us = 0.045
 let search_window = 3u
 let search_least_height = 32.5m
 alterparam search = 1
@@ -47,23 +50,36 @@ while search_state[4] > 0
     let search_state[6] = search_height_mv
     let search_state[7] = search_base * 1e3
   end
+  let search_visited[search_code] = 1
+  let search_next = search_code + 1
+  if search_peak_us > 1
+    let search_next = search_code - 1
+  end
   if search_state[1] = 0
     let search_state[1] = 1
-    if search_peak_us > 1
-      let search_state[1] = -1
+    let search_jump = search_code + floor((1 - search_peak_us) / search_step_us + 0.5)
+    if search_jump < 0
+      let search_jump = 0
     end
-  else
-    if search_state[1] * (search_peak_us - 1) >= 0
+    if search_jump > 7
+      let search_jump = 7
+    end
+    if search_jump <> search_code
+      let search_next = search_jump
+    end
+  end
+  if search_next < 0
+    let search_state[4] = 0
+  end
+  if search_next > 7
+    let search_state[4] = 0
+  end
+  if search_state[4] > 0
+    if search_visited[search_next] > 0
       let search_state[4] = 0
     end
   end
-  let search_state[0] = search_code + search_state[1]
-  if search_state[0] < 0
-    let search_state[4] = 0
-  end
-  if search_state[0] > 7
-    let search_state[4] = 0
-  end
+  let search_state[0] = search_next
   setplot const
 end
 let trim_code = search_state[2]
