@@ -35,11 +35,7 @@ while search_state[4] > 0
     echo "error: trim search refused code $&search_code, its pulse is $&search_height_mv mV high"
     quit 1
   end
-  if search_peak_us < 0.5
-    echo "error: trim search refused code $&search_code, its pulse peaks at $&search_peak_us us"
-    quit 1
-  end
-  if search_peak_us > 2
+  if search_peak_us < 0.5 | search_peak_us > 2
     echo "error: trim search refused code $&search_code, its pulse peaks at $&search_peak_us us"
     quit 1
   end
