@@ -28,7 +28,8 @@ Core
 - **Servo margin lost to the drawn tracks.** In the first drawn core each of the servo's nanoampere nodes carried 250 to 500 fF of track, which took 7 to 9 degrees from its margin, and the tracks beside ``high`` and ``vg2`` coupled 90 fF into them. The servo's two rows now face one channel with those nodes at its short end, and grounded Metal3 runs between neighbouring tracks (figures from runs on drafts of the extracted core that were not kept).
 - **ENC of 844 e at fast.** With the die's trim code the gain at fast falls to 4.38 mV/fC, and the ENC at 5 pF rose to 844 e on the extracted core and 865 e on the schematic (``signoff run signoff/kamfe.toml``; ``signoff sim signoff/kamfe.toml noise --corner fast --schematic``), against 744 e on the fixed code 3. The largest shares were the servo's output device into ``in`` (322 e, about 70 % of it the shot noise of the leakage current it carries), Rf2 (259 e), the shaper OTA (416 e together, 245 e of it the bias diode and the bias block's mirror, which the output sink copies) and the shaper's resistors (264 e, R2 alone 214 e). First attempt: a 1 MOhm and 5 pF filter between the OTA's bias diode and its tail and sink, 810 e (``signoff sim signoff/kamfe.toml noise --corner fast``, extracted core), and 867 e at 10 pF, so the 10 pF row was met. Second attempt: the shaper at half its impedance level, each resistor two equal halves in parallel and each capacitor two equal copies, so its resistors' noise voltage falls by the square root of 2 and the time constants, ratios and trim steps stay as they were: 782 e at 5 pF and 841 e at 10 pF (same command, extracted core), with the shaper's margin at 72.8 degrees (``signoff sim signoff/kamfe.toml stability --corner fast``). Larger servo output devices would cut their flicker but put the class-AB gate pole below the servo's fast-mode crossover.
 
-- **Servo's nanoampere NMOS at its floor at fast (attempts 1 and 2 of findings 23 to 25).** A diode-connected sg13_lv NMOS at ff, 1.32 V and 70 C sits at 8 mV with 0.3 nA and 23 mV with 1 nA in 1/10 um, and at 39 and 84 mV in 0.15/100 um, so no NMOS that carries the class-AB idle or the integrator's mirror current keeps 4 Ut (one-off ``op`` runs). The first attempt moved every nanoampere NMOS to the kit's thick-oxide device and rebuilt the output as a floating class-AB stage: idle 0.22 to 0.48 nA, headroom 118 mV or more, 0.19 nA left in Mf, servo noise 269 e at fast (``signoff sim signoff/kamfe.toml cspa`` at the three corners). The specification asks for sg13_lv devices, so it was not taken. The second attempt kept the circuit and added a PMOS that spills the fast mode's tail into its diode while ``settle`` is low: the 267 pA leak went, but it had been holding ``servo_hold`` up, which fell to 46 mV at fast with 5 nA sourced; the servo's loop gain at 1.08 V never reached 1 and the pole-zero charge rose to 55.5 fC against 54.6. It was reverted. A tie of the output pair's reference to the replica level raised the idle to 2.8 to 7.2 nA and was reverted too. The next attempt puts the integrator's mirror and the class-AB bias on PMOS with a floating class-AB stage, or lifts the sinks' sources onto a node near 0.1 V that tracks temperature. The bench figures for these rows (idle, headroom and Mf's current from settled 3 ms transients in ``bench/cspa.sp``) were built, but with the unchanged servo all four missed and their transients pushed the clean-clone CI run past its time, so they were taken out again; ``signoff/pending`` lists them as not built.
+- **Servo's nanoampere NMOS at its floor at fast (attempts 1 and 2 of findings 23 to 25).** A diode-connected sg13_lv NMOS at ff, 1.32 V and 70 C sits at 8 mV with 0.3 nA and 23 mV with 1 nA in 1/10 um, and at 39 and 84 mV in 0.15/100 um, so no NMOS that carries the class-AB idle or the integrator's mirror current keeps 4 Ut (one-off ``op`` runs). The first attempt moved every nanoampere NMOS to the kit's thick-oxide device and rebuilt the output as a floating class-AB stage: idle 0.22 to 0.48 nA, headroom 118 mV or more, 0.19 nA left in Mf, servo noise 269 e at fast (``signoff sim signoff/kamfe.toml cspa`` at the three corners). The specification asks for sg13_lv devices, so it was not taken. The second attempt kept the circuit and added a PMOS that spills the fast mode's tail into its diode while ``settle`` is low: the 267 pA leak went, but it had been holding ``servo_hold`` up, which fell to 46 mV at fast with 5 nA sourced; the servo's loop gain at 1.08 V never reached 1 and the pole-zero charge rose to 55.5 fC against 54.6. It was reverted. A tie of the output pair's reference to the replica level raised the idle to 2.8 to 7.2 nA and was reverted too. The next attempt puts the integrator's mirror and the class-AB bias on PMOS with a floating class-AB stage, or lifts the sinks' sources onto a node near 0.1 V that tracks temperature. The bench figures for these rows were first built from settled 3 ms transients in ``bench/cspa.sp``, which pushed the clean-clone CI run past its time; ``bench/servo.sp`` now starts each case from its own operating point and proves it settled in 400 us (settle low) and 200 us (settle high), with the same figures in a twentieth of the time.
+- **Servo at the hot corner, attempt 3 (sg13_lv only).** A floor of 0.11 V under the nanoampere NMOS (1.25 uA through rppd, as high as the sink into ``in`` at 0.225 V allows) did not lift the mirror diode's own voltage: it kept 30 mV at fast, the integrator's mirror copied 63 % of its current and Mf kept 1.9 to 2.3 nA. Each mirror diode driven from its drain through a 0.3/10 um NMOS follower had 0.10 to 0.47 V across it and brought Mf to 0.17 nA or less, and with a floating class-AB stage driven at one gate the idle of the non-conducting side was 0.20 to 0.58 nA at the three corners (operating points of private decks, not the rows' transients). But ``sink_gate`` sits at 0.12 to 0.23 V at fast, where no nanoampere current can pull it, so only one gate could be driven; with the PMOS side carrying 5 nA the floating PMOS nearly turns off, the loop gain rose 20 to 60 times over its idle value and the normal mode's margin fell to 31.6 degrees at fast and 18.7 at slow, with the fast mode unstable and 80 fC into ``vg2`` (``signoff sim signoff/kamfe.toml cspa --corner fast --schematic``). A quarter of the integrator's current gave 63 and 52 degrees in the normal mode but left the fast mode at 19 to 27 degrees. None was kept. The servo's four rows stand in ``signoff/pending`` with the unchanged circuit's figures; a next attempt would drive both output gates alike, from an integrator with two hold nodes whose common level is the class-AB control.
 - **Bench charge 6 % low.** ngspice's default largest step under-resolved the 66 fC edge; ``bench/cspa.sp`` sets a 0.1 us largest step.
 
 Pole-zero amplifier and shaper

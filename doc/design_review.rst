@@ -109,14 +109,14 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - input ground ``vssi``, analog ``vdda``/``vssa`` and switching ``vddd``/``vssd``; the detector returns to ``vssi``
      - ``bench/rails.sp``: own rows rails_vdda, rails_vssa, rails_vddd and rails_vssd at every corner
    * - 23, servo class-AB idle not controlled
-     - idle held near 0.3 nA by saturated devices; not landed, because no sg13_lv NMOS carrying it keeps 4 Ut at fast (``doc/design_notes.rst``)
-     - ``bench/cspa.sp``: own rows servo_idle_low and servo_idle_high, not built yet (``signoff/pending``, servo_rows)
+     - idle held near 0.3 nA by saturated devices; not landed after three attempts, because no sg13_lv NMOS carrying it keeps 4 Ut at fast and one driven gate made the loop gain swing with the conducting side (``doc/design_notes.rst``)
+     - ``bench/servo.sp``: own rows servo_idle_low and servo_idle_high at every corner, missed (``signoff/pending``)
    * - 24, fast-mode switch leaks into the hold node
-     - the switched current spills to a diode while ``settle`` is low
-     - ``bench/cspa.sp``: own row mf_dc_current, not built yet (``signoff/pending``, servo_rows)
+     - the switched current spills to a diode while ``settle`` is low; not landed (attempt 2 in ``doc/design_notes.rst``)
+     - ``bench/servo.sp``: own row mf_dc_current at every corner, missed (``signoff/pending``)
    * - 25, servo integrator at its floor at fast
      - every nanoampere node of the servo 4 Ut or more from its rail
-     - ``bench/cspa.sp``: own rows servo_headroom (100 mV, from a transient) and mf_dc_current, not built yet (``signoff/pending``, servo_rows)
+     - ``bench/servo.sp``: own rows servo_headroom (100 mV, from a transient) and mf_dc_current at every corner, missed (``signoff/pending``)
    * - 26, drawn input in three pieces
      - pins side by side at one edge beside M1
      - the redrawn core, with an own check of the pin spacing (next issue of work, not built yet)
