@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Channel bench: finds the die's trim code and the corner's 13 fC level, then runs each
-charge in its own ngspice process.
+charge in its own ngspice process, the cases side by side.
 
 The sequencer runs in d_cosim, and an Icarus simulation runs once per ngspice process,
 so the trim searches (bench/trim.sp, without the sequencer, once for each leakage
@@ -155,10 +155,6 @@ def finish_ngspice(process, log, folder, name):
     return figures(text)
 
 
-def run(deck_text, folder, name):
-    return finish_ngspice(*start_ngspice(deck_text, folder, name), folder, name)
-
-
 def stop_ngspice(running):
     """Ends every process still running, by name, and closes its log."""
     for process, log in running.values():
@@ -209,13 +205,16 @@ def main():
         print(f"trim_codes_equal = {int(codes['drawn'] == codes['sourced'])}")
         print(f"threshold_mv = {level_v * 1e3:.3f}")
         print(f"threshold_fc_typical = {level_fc:.3f}")
+        cases = {f"case_{name}": compose(root / "bench/channel.sp", header, netlist, root,
+                                         dict(leakage, code=code, level=level,
+                                              threshold=f"{level_v:.6f}"))
+                 for name, level in CASES}
+        found_cases = run_together(cases, folder)
         results = {}
         complete = True
         shout_min = []
         for index, (name, level) in enumerate(CASES):
-            deck = compose(root / "bench/channel.sp", header, netlist, root,
-                           dict(leakage, code=code, level=level, threshold=f"{level_v:.6f}"))
-            found = run(deck, folder, f"case_{name}")
+            found = found_cases[f"case_{name}"]
             figures_of_case, case_complete = case_figures(name, found, index * PULSES)
             results.update(figures_of_case)
             complete = complete and case_complete
