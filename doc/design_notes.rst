@@ -86,3 +86,4 @@ Planted faults
 --------------
 
 - **Slips that the model follows.** The circuit fault for the model's agreement has to move a peak that the model, fitted to the slipped circuit, cannot follow. Eight slips were tried on a copy and followed by the model to within 5 % (``signoff sim signoff/kamfe.toml model --corner tt``, peak errors at 13 / 33 / 66 fC): a fifth of the shaper's bias current (66 fC at 0.24 %), a tenth (3.4 %), the OTA's output sink at a quarter (0.14 / 0.13 / 0.26 %), a Miller capacitor of 5 pF (0.56 / 0.76 / 0.53 %), the real-pole amplifier's bias mirror copied from the restorer's line (0.04 / 0.48 / 0.98 %, and 0.88 % at slow) or at a fifth of its width (0.17 / 0.18 / 0.46 %), a tenth of its width (0.65 / 1.17 / 3.29 %), and the OTA's tail 10 um long (0.008 / 0.24 / 0.12 %). The OTAs' slewing at 66 fC stays inside the model's error. The planted fault ``tests/faults/model_pzamp_bias_length.patch`` draws that bias mirror 60 um long in place of 6 um: the DC sweep then puts ``pzout``'s swing at about 0.15 V, which the model applies as a static limit, while in a pulse the shaper's middle node follows ``pzout`` and R1 draws less, so the transistors go past it. The 66 fC error is 8.05 % at fast (row model_66fc missed) and 4.44 % at typical, where it would not be caught.
+- **The model's fault crashed at fast.** With the shaper's output pole, the slip of ``tests/faults/pzamp_bias_length.patch`` (the real-pole amplifier's bias mirror 60 um long) made ``pzout``'s DC sweep turn back at fast, so the model bench refused the swing fit ("the sweep never passes 0.9") and row model_66fc had no figure there, which is no catch; at typical it missed by 9.61 % and at slow it read 2.09 % (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). The same slip takes the channel's gain to 6.58 / 6.53 mV/fC at typical and 6.78 / 6.70 at fast (5 / 10 pF), and at slow the peaking time to 1.31 us on code 0 (``... gain --corner slow,tt,fast`` on the patched copy, a figure at every point), so the fault is judged on row gain, a short bench. The model's rows keep no fault of their own: the eight other slips above are followed within 5 %.
