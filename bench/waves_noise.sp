@@ -15,17 +15,18 @@
 .csparam tstep={tstep}
 
 * The spectra of every source go to spectrum.raw, in ASCII because some sources' names
-* hold spaces, and the integrated noise to totals.txt as in the noise bench.
+* hold spaces, and the integrated noise to totals.txt, over the noise bench's band.
 .control
 set sqrnoise
 let before = tstep - 2u
 let after = tstep + 5u
-tran 5n 30u
+op
+tran 5n 30u 0 20n
 meas tran base avg v(shout) from=$&before to=$&tstep
 meas tran peak max v(shout) from=$&tstep to=$&after
 let volts_per_electron = (peak - base) / (charge / 1.602177e-19)
 set gain_plot = $curplot
-noise v(shout) vcharge dec 20 100 100meg 1
+noise v(shout) vcharge dec 20 1 10g 1
 let enc = sqrt(onoise_total) / {$gain_plot}.volts_per_electron
 echo "enc_e = $&enc"
 print all > totals.txt
