@@ -55,6 +55,7 @@ Baseline restorer and bias
 - **A slower VR2 filter barely helped.** Halving the filter's corner took 8 e off, because 93 % of VR2's noise was the flicker of ``xmvr2`` and of the reference pair, which passes between the restorer's corner (about 340 Hz) and the filter's. Those devices have four times their gate area now, and the filter's 2 kHz corner is bypassed while ``settle`` is high, so VR2 settles in 17.8 us at slow: 695.5 e at fast with the designed capacitors below, 726.9 e without them (``... noise --corner fast --schematic``).
 - **Designed decoupling of ``f0_drain`` broke start-up (first attempt on the VGF replica).** 1 pF on ``f0_drain`` and on ``vgf`` took 30 e off at fast, but ``f0_drain`` charges only through f0 (2 nA), and at slow ``vgf`` was still 0.426 V against 0.550 V when reset was released: 13.3 and 90.4 mV of baseline error against 5 (``... startup --corner slow``). The capacitors were removed. A replica scaled K times, which charges K times faster and makes 1/K of the noise power, is the next attempt.
 - **MOS gate capacitors leak too much for the filters.** At fast and 70 C the kit's thin-oxide NMOS leaks 16 pA/um2 at 0.45 V and 3.4 nA/um2 at 1.32 V, which through 2 to 4 MOhm shifts VR2 by millivolts, so the bias and VR2 filters stay MIM.
+- **ENC of 725.5 e at fast on the schematic against the project's 700 e.** Outside the core, the largest shares (``bench/noise_contributions.py``) were Rf2 (259 e), about 160 e from the two amplifiers' mirror loads, about 140 e from their input pairs, and about 145 e from VR2: its filter resistor's kT/C and the bias mirrors' 1/f noise pass from the restorer's corner (about 340 Hz) up to the filter's 2 kHz at the shaper's gain of 4.6. Each lever alone, in one-case runs of the noise deck at fast, 5 pF, leakage drawn, code 7: loads of 16/4 um with a 32/2 um drive 720.4 e, 8/4 um with 32/4 um 720.0 e; the VR2 filter at 16 MOhm on 20 pF 718.1 e, on 40 pF 713.9 e; 10 uA in place of 5 uA into each amplifier from the bias block 712.4 e. All three together (8/4 um loads, 16 MOhm on 40 pF with the bypass kept, 10 uA): 695.9 e at fast and 534.6 e at slow on the schematic (``signoff sim signoff/kamfe.toml noise --corner fast --schematic`` and ``--corner slow``), 670.1 e at fast on the extracted core (``... noise --corner fast``). The pair's doubled gm takes the shaper's margin to 49.9 degrees at fast and 49.8 at slow, and the real-pole amplifier's to 64.2 and 70.0 (``... stability --corner fast`` and ``--corner slow``); the baseline error after start-up at slow is 4.5 mV at worst (``... startup --corner slow``), and typical keeps code 3 with 4.79 / 4.76 mV/fC peaking at 0.99 / 1.03 us at 5 / 10 pF (``... gain --corner tt``). 15 uA with a 2 pF Miller capacitor gave 687.8 e in the one-case run; its margins were not run.
 
 Benches
 -------

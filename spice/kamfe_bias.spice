@@ -15,8 +15,10 @@ xmpdiode pgate pgate vdda vdda sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=
 
 * block currents
 xmcore ibias_core pgate vdda vdda sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
-xmpzamp ibias_pzamp pgate vdda vdda sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
-xmshaper ibias_shaper pgate vdda vdda sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
+* Each amplifier takes 10 uA: at 5 uA its input pair's thermal noise gave about 140 e of the
+* ENC at fast.
+xmpzamp ibias_pzamp pgate vdda vdda sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
+xmshaper ibias_shaper pgate vdda vdda sg13_lv_pmos w=20u l=6u ng=10 as=6.8p ad=6.8p ps=44u pd=44u
 xmblr ibias_blr pgate vdda vdda sg13_lv_pmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmdisc ibias_disc pgate vdda vdda sg13_lv_pmos w=10u l=6u ng=5 as=3.4p ad=3.4p ps=22u pd=22u
 
@@ -29,18 +31,23 @@ xmvr2 vr2_raw pgate vdda vdda sg13_lv_pmos w=20u l=12u ng=10 as=6.8p ad=6.8p ps=
 xrvr2 vr2_raw vssa vssi rppd w=0.5u l=176.1u b=0
 
 * VR2 filter
-* 4 MOhm on 20 pF puts the corner at 2 kHz, far below the shaper's band, because VR2
-* reaches the output with the pole-zero amplifier's noise gain of three. At 40 kHz it
-* still gave 190 e of the ENC.
-xrfilter vr2_raw vr2 vssi rppd w=0.5u l=7692u b=0
-* Four units of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+* 16 MOhm on 40 pF puts the corner at 250 Hz, below the restorer's corner (about 340 Hz),
+* because VR2 reaches the output with a gain of 4.6 from that corner up to the shaper's band.
+* At 2 kHz on 20 pF the filter's own kT/C and the mirrors' 1/f noise gave about 145 e of the
+* ENC at fast.
+xrfilter vr2_raw vr2 vssi rppd w=0.5u l=30768u b=0
+* Eight units of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
 xcfilter1 vr2 vssa cap_cmim w=57.735u l=57.735u
 xcfilter2 vr2 vssa cap_cmim w=57.735u l=57.735u
 xcfilter3 vr2 vssa cap_cmim w=57.735u l=57.735u
 xcfilter4 vr2 vssa cap_cmim w=57.735u l=57.735u
+xcfilter5 vr2 vssa cap_cmim w=57.735u l=57.735u
+xcfilter6 vr2 vssa cap_cmim w=57.735u l=57.735u
+xcfilter7 vr2 vssa cap_cmim w=57.735u l=57.735u
+xcfilter8 vr2 vssa cap_cmim w=57.735u l=57.735u
 
 * filter bypass while settle is high
-* VR2 starts from ground, and with the 2 kHz corner alone it would still be 2.6 mV short when
+* VR2 starts from ground, and with the 250 Hz corner alone it would still be about 0.2 V short when
 * reset is released at slow. Off, the switch has VR2 on both sides and its gate 0.45 V below
 * them, so it leaks about 1 uV across the filter at fast.
 * Level shift: the gate takes settle at the vddd level, which only has to turn the switch
