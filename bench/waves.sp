@@ -16,22 +16,25 @@
 
 * Each record goes to shout_CHARGE.txt in the run folder as time and volts.
 * The 66 fC record and one with no charge run 310 us past the pulse for the tail,
-* which is read against the one with no charge, as in the tail bench.
+* which is read against the one with no charge, as in the tail bench, with its largest
+* step of 100 ns; at the print step alone the record at fast ran past 30 minutes.
 .control
 let before = tstep - 2u
 let after = tstep + 5u
 alterparam charge = 1e-21
 reset
-tran 10n 330u
+op
+tran 10n 330u 0 100n
 wrdata shout_none.txt v(shout)
 destroy all
 foreach charge 13f 33f 66f
   alterparam charge = $charge
   reset
+  op
   if $charge = 66f
-    tran 10n 330u
+    tran 10n 330u 0 100n
   else
-    tran 10n 40u
+    tran 10n 40u 0 20n
   end
   wrdata shout_{$charge}.txt v(shout)
   meas tran base_{$charge} avg v(shout) from=$&before to=$&tstep

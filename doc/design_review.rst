@@ -103,7 +103,7 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - the noise bench integrates from 1 Hz to 10 GHz and prints the shares below 1 kHz and above 10 MHz; a real pole on ``shout`` outside the shaper's loop
      - ``bench/noise.sp``, rows enc_5pf and enc_10pf, and the own row enc_5pf_margin (700 e), in ``signoff/kamfe.toml`` and ``signoff/kamfe_schematic.toml``
    * - 21, ENC signed on the extracted core though bound to the schematic
-     - the ENC and the offset sigma judged on the schematic as well; designed decoupling of ``f0_drain`` broke start-up at slow and is not landed (``doc/design_notes.rst``)
+     - the ENC and the offset sigma judged on the schematic as well; designed decoupling of ``f0_drain`` broke start-up at slow and is not landed, and the margin came instead from the amplifiers' bias, their mirror loads and a 250 Hz VR2 filter (``doc/design_notes.rst``)
      - ``signoff/kamfe_schematic.toml`` (no layout key): rows enc_5pf, enc_10pf, enc_5pf_margin and offset_sigma
    * - 22, one supply and one ground
      - input ground ``vssi``, analog ``vdda``/``vssa`` and switching ``vddd``/``vssd``; the detector returns to ``vssi``
@@ -154,8 +154,8 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - ``vssa`` stepped with ``vssi`` and the detector's return held
      - ``bench/rails.sp``, which also prints the input ground's own step for the datasheet
    * - 38, ENC budget taken from the wrong netlist
-     - budget from the schematic over the whole band, every lever of the plan
-     - own row enc_5pf_margin (700 e) on both netlists, listed in ``signoff/pending`` until the servo's and the replica's levers land
+     - budget from the schematic over the whole band: the output pole on ``shout``, 10 uA into each amplifier, longer mirror loads in the OTA and VR2's filter at 250 Hz; the servo's idle and the replica's decoupling are not landed
+     - own row enc_5pf_margin (700 e) on both netlists at every corner
    * - 39, a slower VR2 filter breaks start-up
      - the filter resistor bypassed while ``settle`` is high
      - ``bench/startup.sp``, rows startup_baseline_error and startup_baseline_error_reversed
