@@ -11,6 +11,9 @@
 
 * The baseline is the average of shout over a short transient from the
 * operating point, so a point that failed to converge shows as drift.
+* At slow with the leakage sourced the transient's own operating point failed every stepping
+* method and fell into the dead state, while op converges and hands the transient its
+* solution as the first guess.
 .control
 let baseline = vector(3)
 foreach case 0 1 2
@@ -23,6 +26,7 @@ foreach case 0 1 2
     alterparam sourced = 5n
   end
   reset
+  op
   tran 10n 10u
   meas tran level avg v(shout) from=5u to=10u
   let baseline[$case] = level

@@ -72,6 +72,7 @@ Benches
 - **Time reversal in the Icarus shim.** At slow, a timestep rejected just after the first clock edge, while the circuit left its operating point, gave "time reversal in Icarus Shim VPI" and voided the channel run although it counted correctly. The tester clock now starts 1 us into the run.
 - **Trim search read a dead run as a code.** At slow with the leakage sourced, the search's first run at code 3 saw ``shout`` 2 mV above ground and read a peak at 0.08 us, so the reversed-leakage channel cases at slow ran on code 4 (1.25 us). Gmin and source stepping failed at slow for codes 2 and 3 (bit 1 set, bit 2 clear) with either state of ``settle``, and ngspice's transient fallback found the dead state; codes 0, 1 and 4 converged. Each search run now takes its operating point at code 0 with ``settle`` high, loads its code 100 ns later, releases ``settle`` at 20 us and fires 13 fC at 40 us, and a pulse under 32.5 mV or peaking outside 0.5 to 2 us stops the deck. Both directions now find code 0 at slow, 3 at typical and 7 at fast (``signoff sim build/dev/trim.toml trim --corner slow`` and the same with ``--at drawn=1e-21 --at sourced=5n``, a private configuration holding ``bench/trim.sp``).
 - **Dead operating point at slow once the search had run.** On the extracted core at slow, the gain, tail, noise and model decks read a dead channel (0.11 mV/fC, a 220 % tail, 25,900 e) after their trim search had found code 0 (CI run of commit cdb5d0b). A plain ``op`` at code 0 with ``settle`` low converged through source stepping, while the transient's own operating point, with the same circuit and sources, failed gmin and source stepping and the transient fallback found the dead state. Each measured transient now follows an ``op``, which hands it its solution as the first guess: 5.39 mV/fC and a baseline of 152.6 mV at slow (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast --at cdet=5p``, extracted core).
+- **Dead operating point in the leakage bench at slow.** The leakage deck had no search and so was left without the ``op`` above; at slow with 5 nA sourced its transient's operating point fell into the dead state and ``shift_pos`` read 643 mV (``.ci/run`` on a clean clone of commit 664ad65). With an ``op`` ahead of each case it reads 0.028 mV (``signoff sim signoff/kamfe.toml leakage --corner slow``).
 - **Trim search of five runs at fast.** The walk from code 3 ran every code to 7 at fast and to 0 at slow. The second run now jumps by the typical 45 ns a code, and the walk goes on a code at a time only until both codes beside the crossing have run: codes 3, 6, 7 at fast, 3, 0 at slow and 3, 2 at typical, with the same codes as before (same command).
 - **A rail's name read as a vector.** The first rails bench chose its case with ``if $rail = vdda``, which ngspice reads as a vector named ``vdda`` and stops. The bench picks its case by a counter.
 - **Power lost its reference current.** With ``iref`` fed against ``vssa`` its 10 uA no longer flows through the analog supply's source, and ``i(iref_source)`` is no vector for a current source. The power bench saves ``@iref_source[current]`` and adds it and the digital supply's current.
@@ -88,3 +89,4 @@ Planted faults
 
 - **Slips that the model follows.** The circuit fault for the model's agreement has to move a peak that the model, fitted to the slipped circuit, cannot follow. Eight slips were tried on a copy and followed by the model to within 5 % (``signoff sim signoff/kamfe.toml model --corner tt``, peak errors at 13 / 33 / 66 fC): a fifth of the shaper's bias current (66 fC at 0.24 %), a tenth (3.4 %), the OTA's output sink at a quarter (0.14 / 0.13 / 0.26 %), a Miller capacitor of 5 pF (0.56 / 0.76 / 0.53 %), the real-pole amplifier's bias mirror copied from the restorer's line (0.04 / 0.48 / 0.98 %, and 0.88 % at slow) or at a fifth of its width (0.17 / 0.18 / 0.46 %), a tenth of its width (0.65 / 1.17 / 3.29 %), and the OTA's tail 10 um long (0.008 / 0.24 / 0.12 %). The OTAs' slewing at 66 fC stays inside the model's error. The planted fault ``tests/faults/model_pzamp_bias_length.patch`` draws that bias mirror 60 um long in place of 6 um: the DC sweep then puts ``pzout``'s swing at about 0.15 V, which the model applies as a static limit, while in a pulse the shaper's middle node follows ``pzout`` and R1 draws less, so the transistors go past it. The 66 fC error is 8.05 % at fast (row model_66fc missed) and 4.44 % at typical, where it would not be caught.
 - **The model's fault crashed at fast.** With the shaper's output pole, the slip of ``tests/faults/pzamp_bias_length.patch`` (the real-pole amplifier's bias mirror 60 um long) made ``pzout``'s DC sweep turn back at fast, so the model bench refused the swing fit ("the sweep never passes 0.9") and row model_66fc had no figure there, which is no catch; at typical it missed by 9.61 % and at slow it read 2.09 % (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). The same slip takes the channel's gain to 6.58 / 6.53 mV/fC at typical and 6.78 / 6.70 at fast (5 / 10 pF), and at slow the peaking time to 1.31 us on code 0 (``... gain --corner slow,tt,fast`` on the patched copy, a figure at every point), so the fault is judged on row gain, a short bench. The model's rows keep no fault of their own: the eight other slips above are followed within 5 %.
+- **The fault's patch stopped applying.** Once each amplifier took 10 uA from the bias block, ``tests/faults/pzamp_bias_length.patch`` no longer matched the bias mirror's line and the faults check ended in an error (``.ci/run`` on a clean clone of commit 664ad65). The patch is remade for the same slip on the new line; with the amplifier on about 1 uA the gain reads 6.68 / 6.61 mV/fC at typical (5 / 10 pF) and 5.59 / 5.53 at fast, so the slip is now caught at typical alone (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast`` on the patched copy).

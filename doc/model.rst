@@ -212,7 +212,7 @@ Model against transistors at 5 pF, at the die's code, from the ``model`` bench o
 
 The S-curve's width misses the stretch row at fast, where the gain is lowest and the noise highest: 0.126 fC rms makes 0.322 fC of width, and the fit of 1000 events read 0.312 fC. The 50 % point follows the gain at each corner, because the threshold is held at 215 mV.
 
-The planted fault ``tests/faults/pzamp_bias_length.patch`` starves the real-pole amplifier. Its DC sweep then limits ``pzout``'s swing, which the model applies as a static clip, while in a pulse the transistors go past it: the 66 fC peak errs by 9.61 % at typical and 2.09 % at slow, and at fast the sweep of ``pzout`` turns back, so the bench refuses the fit and gives no figure (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). A run with no figure is no catch, so the fault is judged on the channel's gain, which the slip takes to 6.58 and 6.78 mV/fC at typical and fast.
+The planted fault ``tests/faults/pzamp_bias_length.patch`` starves the real-pole amplifier. Its DC sweep then limits ``pzout``'s swing, which the model applies as a static clip, while in a pulse the transistors go past it: the 66 fC peak errs by 9.61 % at typical and 2.09 % at slow, and at fast the sweep of ``pzout`` turns back, so the bench refuses the fit and gives no figure (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). A run with no figure is no catch, so the fault is judged on the channel's gain, which the slip takes to 6.68 mV/fC at typical since the amplifiers run on 10 uA (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast`` on a patched copy).
 
 Not modelled
 ------------

@@ -79,7 +79,7 @@ Planted faults, each a patch in `tests/faults/` that the `faults` check of signo
 | Patch | Slip | Caught by |
 |---|---|---|
 | `core_missing_mpz.patch` | one Mpz unit left out, in the schematic and the drawn array | row pole_zero_charge |
-| `pzamp_bias_length.patch` | the real-pole amplifier's bias mirror drawn 60 um long in place of 6 um | row gain, at typical and fast |
+| `pzamp_bias_length.patch` | the real-pole amplifier's bias mirror drawn 60 um long in place of 6 um | row gain, at typical |
 | `logic_window_close.patch` | the upper compare of the sequencer's window reading <= in place of <, so a hit one cycle late counts | row logic_failures |
 | `layout_mpz_source.patch` | two Mpz units of the drawn core sourced from `in` in place of `out` | LVS of `signoff/kamfe_core.toml` |
 
