@@ -50,6 +50,7 @@ Baseline restorer and bias
 - **Switching diode units dumped charge.** Changing the division at the last stage put 70 to 80 fC of channel charge on ``vhold`` (-25 mV at ``shout``). Fixed by the separate fast-mode copies above.
 - **Restorer too fast at bcs and 0 C.** With the passives at bcs the hold capacitor is 10 % small while the OTA's weak-inversion gm is highest when cold, and the time constant fell to 395.5 us against 400 (``make crossings``, slow_passives_bcs). The hold capacitor is 5 % larger, 15.75 pF: 415 us there (``signoff sim crossings/kamfe.toml restorer --corner slow_passives_bcs``) and 494 us at typical.
 - **VR2 filter capacitor too large to draw.** Its two 10 pF plates exceeded the kit's largest MIM device (5625 um2, MIM.g), as the core's did; they are four of 5 pF now.
+- **Baseline moved 5.3 mV after reset at fast.** Once the amplifiers ran on 10 uA with 8/4 um loads, ``startup_baseline_error`` read 5.28 mV at fast and 4.5 mV at slow (``.ci/run`` on a clean clone of commit 664ad65). The restorer's normal mode sat at +2.8 mV at slow and -4.9 mV at fast, its fast mode within 1.3 mV of zero (``signoff sim signoff/kamfe.toml restorer --corner slow,tt,fast``): the down diode's units run at their own drain voltage of 0.11 V at fast, 70 C, below 4 Ut, against a stack whose top sits at vhold, so the NMOS division moved by -2.7 to +3.3 % over the corners while the PMOS one stayed within 1 %. Before, 19 pA of gate leakage from the shaper OTA's input into ``vhold`` at fast had offset most of it; the longer loads took that to 0.6 pA. The error cannot be nulled at every corner by a width: a fixed level shift of 0.1 to 0.4 V under the diode left a 4.5 % spread (one-off operating points of the restorer alone). First attempt: both outputs through identical NMOS stacks, the up current returned through a PMOS unit mirror; offsets -0.5 to -0.1 mV and 1.7 mV after reset, but the mirror's two nanoampere devices added their shot noise and the ENC at fast rose to 720.8 e on the schematic (``... noise --corner fast --schematic``), and 1/100 um units to cut it brought 3 % of gate leakage. It was not kept. The fix: the fast mode's down copy is a stack of four on the slow stack's gate, built from the diode's own unit, so it carries the same error: fast-mode offsets +2.9 / 0.0 / -4.4 mV against +2.8 / 0.0 / -4.9 mV, 1.78 and 2.33 mV after reset at worst, ENC 695.96 e (schematic) and 670.2 e (extracted) at fast, the fast mode's margin 64.5 degrees at fast (``... restorer``, ``... startup --corner slow,tt,fast --at cdet=5p,10p``, ``... noise --corner fast``). The normal mode's offset stays in the baseline, which the channel's threshold follows.
 - **Every bias output 8 % high.** The bias block's NMOS mirror had the drain effect above. It is cascoded now, leaving +1 %.
 - **VR2 gave 190 e of ENC.** Its 400 kOhm and 10 pF filter put the corner at 40 kHz, inside the reach of the pole-zero amplifier's noise gain. It is 2 MOhm and 20 pF now (4 kHz).
 - **A slower VR2 filter barely helped.** Halving the filter's corner took 8 e off, because 93 % of VR2's noise was the flicker of ``xmvr2`` and of the reference pair, which passes between the restorer's corner (about 340 Hz) and the filter's. Those devices have four times their gate area now, and the filter's 2 kHz corner is bypassed while ``settle`` is high, so VR2 settles in 17.8 us at slow: 695.5 e at fast with the designed capacitors below, 726.9 e without them (``... noise --corner fast --schematic``).

@@ -85,10 +85,17 @@ xmdown16 vhold divide_down down15 vssi sg13_lv_nmos w=1.025u l=20u as=0.3485p ad
 * 40 nA of slew with shout at ground, 0.15 V below vblr, needs 270 nS or more, so the fast
 * mode adds 64 times the normal transconductance, not 20. The copies run in both modes and
 * are switched between vhold and their spill diodes, so the mode change moves no gate.
-* The NMOS copy is 1.25 % wider to null the fast-mode offset at tt.
+* The NMOS copy is a stack of four on the slow stack's gate, 16 columns of the diode's unit, so
+* it shares the slow output's error: the diode's units sit at their own low drain voltage, out
+* of saturation at fast and 70 C, against stacks whose tops sit at vhold, which puts the normal
+* mode's offset at +2.8 mV at slow and -4.9 mV at fast. A plain copy of the branch held the
+* fast mode within 1.3 mV of zero, so releasing settle moved the baseline by 5.3 mV at fast.
+* Its fingers are 1.006 um wide to null the 1 mV left between the modes.
 xmfastup fast_up divide_up vdda vdda sg13_lv_pmos w=8u l=7u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmfastdown fast_down_low branch_down vssa vssi sg13_lv_nmos w=4.05u l=40u as=1.377p ad=1.377p ps=8.78u pd=8.78u
-xmfastdownc fast_down cascode fast_down_low vssi sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmfastdown1 fast_down1 divide_down vssa vssi sg13_lv_nmos w=16.1u l=20u ng=16 as=5.474p ad=5.474p ps=32.88u pd=32.88u
+xmfastdown2 fast_down2 divide_down fast_down1 vssi sg13_lv_nmos w=16.1u l=20u ng=16 as=5.474p ad=5.474p ps=32.88u pd=32.88u
+xmfastdown3 fast_down3 divide_down fast_down2 vssi sg13_lv_nmos w=16.1u l=20u ng=16 as=5.474p ad=5.474p ps=32.88u pd=32.88u
+xmfastdown4 fast_down divide_down fast_down3 vssi sg13_lv_nmos w=16.1u l=20u ng=16 as=5.474p ad=5.474p ps=32.88u pd=32.88u
 
 * fast output switches
 * Level shift: settle and the vddd inverter's settle_n swing full rail, so 10 mV of digital
