@@ -19,7 +19,7 @@ PULSES = 4
 DIRECTIONS = {"drawn": {"drawn": "5n", "sourced": "1e-21"},
               "sourced": {"drawn": "1e-21", "sourced": "5n"}}
 # 13 fC at 5 pF from the gain bench at typical, to give each corner's threshold in fC
-TYPICAL_GAIN_MV_PER_FC = 4.90
+TYPICAL_GAIN_MV_PER_FC = 4.79
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)

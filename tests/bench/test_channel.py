@@ -77,11 +77,11 @@ class ChannelBench(unittest.TestCase):
         self.assertNotIn("$ROOT", decks["case_6p5fc.sp"])
 
     def test_threshold_at_the_13fc_level(self):
-        # 150.2 mV of baseline and 64.1 mV of pulse: 214.3 mV, 13.08 fC at 4.90 mV/fC
+        # 150.2 mV of baseline and 64.1 mV of pulse: 214.3 mV, 13.38 fC at 4.79 mV/fC
         result, decks = run()
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(figure(result.stdout, "threshold_mv"), 214.3)
-        self.assertAlmostEqual(figure(result.stdout, "threshold_fc_typical"), 13.082, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "threshold_fc_typical"), 13.382, places=3)
         for name in ("case_19p5fc.sp", "case_6p5fc.sp"):
             self.assertRegex(decks[name], r"(?m)^\.param .*\bthreshold=0\.214300\b")
 
