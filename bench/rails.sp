@@ -23,13 +23,17 @@ xchannel in iref vblr vth vinj strobe settle trim2 trim1 trim0 hit shout vdda vs
 * hit loads the sequencer's input pad
 chit hit 0 20f
 
-* operating-point guesses of bench/channel.inc
+* operating-point guesses of bench/channel.inc, and of the restorer's division stacks
+* The restorer's guesses are needed here alone: at slow with settle low every stepping method
+* failed without them, while in bench/channel.inc they sent the gain deck's slow run dead.
 .nodeset v(in)=0.3 v(xchannel.out)=0.3 v(xchannel.vg2)=0.45 v(xchannel.pzout)=0.45
 .nodeset v(shout)=0.15 v(xchannel.vhold)=0.4
 .nodeset v(xchannel.xcore.high)=0.65 v(xchannel.xcore.replica)=0.35 v(xchannel.xcore.vgf)=0.55
 .nodeset v(xchannel.xcore.fold)=0.83 v(xchannel.xcore.cascode_n)=0.5 v(xchannel.xcore.drain)=0.15
 .nodeset v(xchannel.xcore.sink)=0.135 v(xchannel.xcore.servo_hold)=0.22 v(xchannel.xcore.servo_tail)=0.69
 .nodeset v(xchannel.xcore.replica_fold)=0.79 v(xchannel.xcore.replica_drain)=0.15
+.nodeset v(xchannel.xblr.divide_down)=0.22 v(xchannel.xblr.fast_down1)=0.01 v(xchannel.xblr.fast_down2)=0.02
+.nodeset v(xchannel.xblr.fast_down3)=0.04
 
 .options method=gear reltol=1e-4
 .save v(shout)
@@ -67,6 +71,7 @@ foreach rail vdda vssa vddd vssd vssi
   end
   let case = case + 1
   reset
+  op
   tran 5n $&record 0 20n
   meas tran base_{$rail} avg v(shout) from=$&before to=$&tstep
   meas tran drift_{$rail} pp v(shout) from=$&before to=$&tstep

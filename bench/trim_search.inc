@@ -5,6 +5,8 @@
 * because the peaking time rises with the code.
 * A run whose pulse is under half of 13 fC at 5 mV/fC, or peaks outside 0.5 to 2 us, is a
 * dead or unsettled channel: the search stops the deck rather than choose a code from it.
+* Each run follows an op, which hands the transient its solution as the first guess: at slow
+* with the leakage sourced the transient's own operating point fell into the dead state.
 .control
 let search_state = vector(8)
 let search_state[0] = 3
@@ -24,6 +26,7 @@ while search_state[4] > 0
   let search_end = search_charge + search_window + 1u
   let search_after = search_charge + search_window
   let search_before = search_charge - 2u
+  op
   tran 5n $&search_end 0 20n
   meas tran search_base avg v(shout) from=$&search_before to=$&search_charge
   meas tran search_top max v(shout) from=$&search_charge to=$&search_after

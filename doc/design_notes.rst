@@ -74,6 +74,7 @@ Benches
 - **Trim search read a dead run as a code.** At slow with the leakage sourced, the search's first run at code 3 saw ``shout`` 2 mV above ground and read a peak at 0.08 us, so the reversed-leakage channel cases at slow ran on code 4 (1.25 us). Gmin and source stepping failed at slow for codes 2 and 3 (bit 1 set, bit 2 clear) with either state of ``settle``, and ngspice's transient fallback found the dead state; codes 0, 1 and 4 converged. Each search run now takes its operating point at code 0 with ``settle`` high, loads its code 100 ns later, releases ``settle`` at 20 us and fires 13 fC at 40 us, and a pulse under 32.5 mV or peaking outside 0.5 to 2 us stops the deck. Both directions now find code 0 at slow, 3 at typical and 7 at fast (``signoff sim build/dev/trim.toml trim --corner slow`` and the same with ``--at drawn=1e-21 --at sourced=5n``, a private configuration holding ``bench/trim.sp``).
 - **Dead operating point at slow once the search had run.** On the extracted core at slow, the gain, tail, noise and model decks read a dead channel (0.11 mV/fC, a 220 % tail, 25,900 e) after their trim search had found code 0 (CI run of commit cdb5d0b). A plain ``op`` at code 0 with ``settle`` low converged through source stepping, while the transient's own operating point, with the same circuit and sources, failed gmin and source stepping and the transient fallback found the dead state. Each measured transient now follows an ``op``, which hands it its solution as the first guess: 5.39 mV/fC and a baseline of 152.6 mV at slow (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast --at cdet=5p``, extracted core).
 - **Dead operating point in the leakage bench at slow.** The leakage deck had no search and so was left without the ``op`` above; at slow with 5 nA sourced its transient's operating point fell into the dead state and ``shift_pos`` read 643 mV (``.ci/run`` on a clean clone of commit 664ad65). With an ``op`` ahead of each case it reads 0.028 mV (``signoff sim signoff/kamfe.toml leakage --corner slow``).
+- **Dead operating points at slow after the restorer's change.** With the fast mode's sink built as a stack, the channel command's search with the leakage sourced and every case of the rails bench read a dead or unsettled channel at slow (``.ci/run`` on a clean clone of commit 49c2102). The search now takes an ``op`` before each run, as the measured transients do, and the stack's inner nodes carry their wire loads; the rails bench takes an ``op`` before each step and guesses for the restorer's stacks. The same guesses in ``bench/channel.inc`` sent the gain deck's slow run into the dead state, so they stay in the rails bench alone. Both directions then find code 0 at slow, every channel case counts 4 of 4 and 0 of 4, and the rails read 0.43 / 4.16 / 0.005 / 0.004 mV at slow (``signoff sim signoff/kamfe.toml channel --corner slow,tt,fast --at drawn=1e-21 --at sourced=5n``, ``... rails --corner slow``, ``... gain --corner slow,tt,fast``).
 - **Trim search of five runs at fast.** The walk from code 3 ran every code to 7 at fast and to 0 at slow. The second run now jumps by the typical 45 ns a code, and the walk goes on a code at a time only until both codes beside the crossing have run: codes 3, 6, 7 at fast, 3, 0 at slow and 3, 2 at typical, with the same codes as before (same command).
 - **A rail's name read as a vector.** The first rails bench chose its case with ``if $rail = vdda``, which ngspice reads as a vector named ``vdda`` and stops. The bench picks its case by a counter.
 - **Power lost its reference current.** With ``iref`` fed against ``vssa`` its 10 uA no longer flows through the analog supply's source, and ``i(iref_source)`` is no vector for a current source. The power bench saves ``@iref_source[current]`` and adds it and the digital supply's current.

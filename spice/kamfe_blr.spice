@@ -138,7 +138,9 @@ cw_divide_up divide_up vssa 3f
 cw_divide_down divide_down vssa 3f
 cw_fast_up fast_up vssa 1f
 cw_fast_down fast_down vssa 1f
-cw_fast_down_low fast_down_low vssa 1f
+cw_fast_down1 fast_down1 vssa 1f
+cw_fast_down2 fast_down2 vssa 1f
+cw_fast_down3 fast_down3 vssa 1f
 cw_spill_up spill_up vssa 1f
 cw_spill_down spill_down vssa 1f
 cw_settle_n settle_n vssa 1f
