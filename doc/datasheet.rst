@@ -3,7 +3,7 @@ kamfe datasheet
 
 kamfe is one charge readout channel for a pixelated neutron imaging chip in IHP SG13G2. It turns the charge of a 5 to 10 pF silicon diode into a discriminator hit within a microsecond: a folded-cascode charge-sensitive preamplifier with a single MOSFET in its feedback, a matched MOSFET pole-zero pair, a real-pole amplifier, a CR-(RC)^2 shaper with a 1 us peaking time, a baseline restorer near 150 mV and a ground-sensing discriminator. The feedback transistor Mf and its four copies in the pole-zero pair carry the same gate voltage, so the pole-zero cancellation follows Mf's recovery at every signal size and temperature. A test injector and a SystemVerilog sequencer let a tester fire known charges and count the hits. The channel has an input ground that is also its substrate, an analog supply pair and a supply pair for the stages that switch, and every bias comes from one reference current.
 
-The figures below come from ``signoff run signoff/kamfe.toml --release`` and ``signoff run signoff/kamfe_core.toml --release`` on commit 78df030, both SIGNOFF PASS; the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. Noise is an estimate from ``.noise``, since ngspice's devices are silent in transient.
+The figures below come from ``.ci/run`` on a clean clone of commit 9a58207, which runs ``signoff run`` on ``signoff/kamfe.toml``, ``signoff/kamfe_core.toml`` and ``signoff/kamfe_schematic.toml`` (not a release run); the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench of ``signoff/kamfe.toml`` simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. The ENC and the offset sigma are also judged on the schematic alone in ``signoff/kamfe_schematic.toml``. Noise is an estimate from ``.noise`` integrated from 1 Hz to 10 GHz, since ngspice's devices are silent in transient.
 
 Pins
 ----
@@ -29,7 +29,7 @@ Pins
      - baseline of ``shout``
    * - ``vth``
      - analog input
-     - the baseline plus 13 fC at the die's gain (about 214 mV at typical)
+     - the baseline plus 13 fC at the die's gain (212.0 mV at typical)
      - discriminator threshold
    * - ``vinj``
      - analog input
@@ -104,9 +104,9 @@ Results
 
 The netlist column is signoff's own: it reads "schematic" for every bench that holds a schematic block beside the extracted core, "configured" for the core's own benches and "extracted" for the core alone.
 
-The core alone (``signoff run signoff/kamfe_core.toml --release`` on commit 78df030) is drawn in 786.5 by 237.3 um (186,630 um2 with its filter and hold capacitors), passes DRC and LVS, and keeps 73.9 and 80.2 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (74.6 and 80.7 at slow, 74.0 and 80.4 at fast), in ``bench/core.sp`` with its detector and the real-pole amplifier.
+The core alone (``signoff/kamfe_core.toml`` in the same run) is drawn in 788.0 by 244.0 um (192,278 um2 in its bounding box, with its filter and hold capacitors), passes DRC and LVS, and keeps 74.5 and 80.1 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (75.4 and 80.6 at slow, 74.2 and 80.3 at fast), in ``bench/core.sp`` with its detector and the real-pole amplifier.
 
-Power is 0.40 mW at typical. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold set from the typical gain, is 0.250 fC wide (10 to 90 %) with its 50 % point at 13.28 fC at typical, 0.229 fC and 11.49 fC at slow, and 0.312 fC and 15.36 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. Every binding row is met at the three corners. What is not met: the S-curve width at fast (0.312 fC against 0.3, a stretch row), and VR2 at two crossings run outside CI (``doc/crossings.rst``, listed in ``signoff/pending``).
+Power is 0.47 mW at typical. The ENC at 5 pF is 670.1 e at fast on the extracted core and 695.9 e on the schematic, within the project's own 700 e; the published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core, and the same circuit read 858.3 e on the schematic over 1 Hz to 10 GHz. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold, is 0.226 fC wide (10 to 90 %) with its 50 % point at 13.57 fC at typical, 0.205 fC and 11.91 fC at slow, and 0.275 fC and 16.14 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. Every locked row is met at the three corners. What is not met: the leakage servo's idle (0.024 to 4.72 nA against 0.1 to 1), the headroom of its nanoampere nodes (17.4 mV at fast against 100) and the current left in Mf (2.05 nA at fast against 0.5), rows of the project's own that stand in ``signoff/pending`` after three attempts (``doc/design_notes.rst``), and VR2 at two crossings run outside CI (``doc/crossings.rst``). The restorer's normal mode holds the baseline 2.8 mV above ``vblr`` at slow and 4.9 mV below it at fast (``bench/restorer.sp``); the threshold follows the baseline, since the channel command sets it from each corner's own pulse.
 
 Plots
 -----
@@ -127,7 +127,7 @@ Each plot is made by a script in ``doc/plots/`` from a named run; ``make datashe
 
 .. figure:: kamfe_scurve.png
 
-   Threshold S-curve from the model, 1000 events with noise of the ``.noise`` sigma at typical (``bench/model.py``). The noise is an estimate from ``.noise``.
+   Threshold S-curve from the model, 1000 events with noise of the ``.noise`` sigma at typical, 1 Hz to 10 GHz (``bench/model.py``). The noise is an estimate from ``.noise``.
 
 .. figure:: kamfe_core_layout.png
 

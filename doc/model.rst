@@ -154,7 +154,7 @@ The S-curve fires 40 strobes at each of 25 injector levels through the sequencer
 Results
 -------
 
-Model against transistors at 5 pF, at the die's code, from the ``model`` bench of ``signoff run signoff/kamfe.toml --release`` on commit 78df030. The transistor peaks come from the channel with the extracted core and the other blocks as schematics, the rest from the model on parameters of the same run.
+Model against transistors at 5 pF, at the die's code, from the ``model`` bench of ``.ci/run`` on a clean clone of commit 9a58207. The transistor peaks come from the channel with the extracted core and the other blocks as schematics, the rest from the model on parameters of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -170,47 +170,47 @@ Model against transistors at 5 pF, at the die's code, from the ``model`` bench o
      - 7
      - 
    * - 13 fC peak, transistors / model (mV)
-     - 70.18 / 70.33
-     - 63.61 / 63.57
-     - 56.70 / 56.51
+     - 68.50 / 68.01
+     - 62.19 / 62.56
+     - 55.40 / 56.33
      - 
    * - 33 fC peak, transistors / model (mV)
-     - 177.74 / 178.26
-     - 161.81 / 161.35
-     - 144.50 / 143.40
+     - 173.68 / 172.35
+     - 158.40 / 158.80
+     - 141.62 / 142.94
      - 
    * - 66 fC peak, transistors / model (mV)
-     - 348.21 / 352.45
-     - 324.11 / 322.66
-     - 289.91 / 286.73
+     - 340.80 / 340.60
+     - 317.55 / 317.55
+     - 284.60 / 285.83
      - 
    * - Peak error, 13 / 33 / 66 fC (%)
-     - 0.22 / 0.29 / 1.22
-     - 0.06 / 0.28 / 0.45
-     - 0.34 / 0.76 / 1.10
+     - 0.71 / 0.76 / 0.06
+     - 0.61 / 0.25 / 0.003
+     - 1.68 / 0.93 / 0.43
      - 5
-   * - Noise at ``shout``, .noise (mV rms)
-     - 0.516
-     - 0.509
-     - 0.547
+   * - Noise at ``shout``, .noise from 1 Hz to 10 GHz (mV rms)
+     - 0.443
+     - 0.433
+     - 0.458
      - 
    * - Noise in charge at the model's gain (fC rms)
-     - 0.095
-     - 0.104
-     - 0.126
+     - 0.085
+     - 0.090
+     - 0.106
      - 
    * - S-curve 50 % point (fC, model)
-     - 11.49
-     - 13.28
-     - 15.36
+     - 11.91
+     - 13.57
+     - 16.14
      - 
    * - S-curve width, 10 to 90 % (fC, model)
-     - 0.229
-     - 0.250
-     - 0.312
+     - 0.205
+     - 0.226
+     - 0.275
      - 0.3 (stretch)
 
-The S-curve's width misses the stretch row at fast, where the gain is lowest and the noise highest: 0.126 fC rms makes 0.322 fC of width, and the fit of 1000 events read 0.312 fC. The 50 % point follows the gain at each corner, because the threshold is held at 215 mV.
+The S-curve's width meets the stretch row at every corner since the noise is held to the project's 700 e: at fast, where the gain is lowest and the noise highest, 0.106 fC rms makes 0.271 fC of width, and the fit of 1000 events read 0.275 fC. The 50 % point follows the gain at each corner, because the threshold is held at 215 mV.
 
 The planted fault ``tests/faults/pzamp_bias_length.patch`` starves the real-pole amplifier. Its DC sweep then limits ``pzout``'s swing, which the model applies as a static clip, while in a pulse the transistors go past it: the 66 fC peak errs by 9.61 % at typical and 2.09 % at slow, and at fast the sweep of ``pzout`` turns back, so the bench refuses the fit and gives no figure (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). A run with no figure is no catch, so the fault is judged on the channel's gain, which the slip takes to 6.68 mV/fC at typical since the amplifiers run on 10 uA (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast`` on a patched copy).
 

@@ -17,62 +17,59 @@ The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical cop
 
 ## Status
 
-The whole channel is built on transistors, the CSPA core is drawn, and every bench of `signoff/kamfe.toml` simulates the core's extracted netlist. The channel now has split rails (`bench/rails.sp` holds each rail's step at `shout` to 13 mV), its noise is integrated from 1 Hz to 10 GHz on both netlists (`signoff/kamfe_schematic.toml` judges the ENC and the offset sigma on the schematic), the threshold is set 13 fC above the baseline at each corner's own gain, and the trim search refuses a dead or unsettled pulse. Still open in `signoff/pending`: the leakage servo's idle, headroom and Mf-current rows (no sg13_lv NMOS carrying the idle keeps 4 Ut at fast; two attempts are recorded in `doc/design_notes.rst`), the project's 700 e margin on the ENC at fast (701.0 e extracted, 726.9 e schematic), and VR2 at two crossings (`doc/crossings.rst`).
-
-The figures in the tables below come from the release run on commit 78df030, before this round's changes, and are kept until the next full release run. This round's own figures, each from a named run:
-
-| Figure | Slow | Typical | Fast | Limit | Run |
-|---|---|---|---|---|---|
-| ENC at 5 / 10 pF, 1 Hz to 10 GHz, extracted core (e) | | 589.2 / 652.1 | 701.0 / 766.5 | 800 / 900, own 700 | `.ci/run` on a clean clone of 5689aa8 |
-| ENC at 5 / 10 pF, 1 Hz to 10 GHz, schematic (e) | 556.4 / 616.9 | 605.3 / 666.2 | 726.9 / 790.7 | 800 / 900, own 700 | `signoff sim signoff/kamfe.toml noise --corner C --schematic` before the rails were merged |
-| Share of noise power below 1 kHz / above 10 MHz at 5 pF, extracted (%) | | 6.3 / 0.39 | 5.7 / 0.56 | | `.ci/run` on 5689aa8 |
-| Step at `shout` for 1 mV on `vdda` / 1 mV on `vssa` / 10 mV on `vddd` / 10 mV on `vssd` (mV, extracted) | 0.53 / 4.43 / 0.007 / 0.004 | 0.53 / 4.60 / 0.008 / 0.071 | 0.60 / 4.75 / 0.009 / 2.01 | 13 | `signoff sim signoff/kamfe.toml rails --corner C` on the split rails before the noise merge |
-| Input ground's own step, 1 mV on `vssi` against the detector's return (mV, extracted) | 27.2 | 29.6 | 32.1 | | the same |
-| Threshold set by the channel command (mV, and fC at the typical 4.90 mV/fC) | 219.6 (14.3 fC) | 212.9 (12.96 fC) | | | `signoff sim signoff/kamfe.toml channel --corner slow` and `.ci/run` on 5689aa8 |
-| Trim code with the leakage drawn / sourced | 0 / 0 | 3 / 3 | 7 / 7 | equal | the channel command |
-| S-curve width, model (fC, stretch) | | 0.265 (before the noise merge) | 0.265 | 0.3 | `signoff sim signoff/kamfe.toml model --corner tt` and `--corner fast` |
-
-The published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core; over 1 Hz to 10 GHz the same circuit read 858.3 e on the schematic at fast.
+The whole channel is built on transistors, the CSPA core is drawn, and every bench of `signoff/kamfe.toml` simulates the core's extracted netlist. The channel has split rails (`bench/rails.sp` holds each rail's step at `shout` to 13 mV), its noise is integrated from 1 Hz to 10 GHz and judged on both netlists (`signoff/kamfe_schematic.toml` holds the ENC and the offset sigma on the schematic), the ENC at 5 pF keeps the project's 700 e at every corner on both, the threshold is set 13 fC above the baseline at each corner's own gain, and the trim search refuses a dead or unsettled pulse. Still open in `signoff/pending`: the leakage servo's idle, headroom and Mf-current rows, missed after three attempts (`doc/design_notes.rst`: no sg13_lv NMOS that carries the idle keeps 4 Ut at fast), and VR2 at two crossings run outside CI (`doc/crossings.rst`). The core is redrawn by hand in the next issue.
 
 ## Results
 
-Figures from `signoff run signoff/kamfe.toml --release` and `signoff run signoff/kamfe_core.toml --release` on commit 78df030, both SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The core is extracted with its wiring capacitance (the netlist column of `spec/values.csv` reads "schematic" for rows whose benches also hold schematic blocks); the other blocks are schematics with estimated wire loads. Each deck that depends on the pulse shape finds the die's trim code first: 0 at slow, 3 at typical, 7 at fast.
+Figures from `.ci/run` on a clean clone of commit 9a58207 (`signoff run` on each configuration, not a release run), at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every bench simulates the core extracted with its wiring capacitance, and the other blocks as schematics with estimated wire loads; rows marked schematic come from `signoff/kamfe_schematic.toml`, where the core is a schematic too. Each deck that depends on the pulse shape finds the die's trim code first: 0 at slow, 3 at typical, 7 at fast.
 
-The core first, because the matched MOSFET pair is what sets this design apart (`bench/cspa.sp`, extracted core):
+The core first, because the matched MOSFET pair is what sets this design apart (`bench/cspa.sp`):
 
 | Figure | Slow | Typical | Fast | Limit |
 |---|---|---|---|---|
-| CSPA open-loop gain at 1 kHz (dB) | 67.7 | 75.7 | 76.9 | 66 |
+| CSPA open-loop gain at 1 kHz (dB) | 67.7 | 75.7 | 77.0 | 66 |
 | f0 of Mf (nA) | 1.45 | 1.76 | 1.35 | |
 | N, units of Mpz and Cpz | 4 | 4 | 4 | |
-| Charge into `vg2` after 13 fC (fC) | 52.6 | 53.2 | 50.2 | 49.4 to 54.6 |
+| Charge into `vg2` after 13 fC (fC) | 52.6 | 53.1 | 50.2 | 49.4 to 54.6 |
 | Pole-zero residual into `vg2` 6 us after 13 fC, worse direction (% of the peak) | 0.36 | 0.51 | 0.97 | |
-| The same after 66 fC (%) | 0.30 | 0.10 | 0.44 | |
-| Phase margin of the core alone with its detector and the real-pole amplifier, 5 / 10 pF (deg, `bench/core.sp`) | 74.6 / 80.7 | 73.9 / 80.2 | 74.0 / 80.4 | 45 |
+| The same after 66 fC (%) | 0.30 | 0.10 | 0.43 | |
+| Phase margin of the core alone with its detector and the real-pole amplifier, 5 / 10 pF (deg, `bench/core.sp`, `signoff/kamfe_core.toml`) | 75.4 / 80.6 | 74.5 / 80.1 | 74.2 / 80.3 | 45 |
+| Servo's phase margin, fast mode / normal mode (deg) | 52.4 / 82.5 | 57.7 / 83.7 | 58.3 / 91.6 | 45 |
+| Servo's idle on the side that does not conduct, lowest / highest of no leakage and 5 nA each way (nA, `bench/servo.sp`) | **0.024** / **1.39** | 0.33 / **1.82** | 3.08 / **4.72** | 0.1 to 1, missed |
+| Lowest headroom of the servo's nanoampere nodes (mV) | **32.1** | **36.5** | **17.4** | 100, missed |
+| DC current left in Mf, worse of 5 nA each way (nA) | 0.11 | 0.15 | **2.05** | 0.5, missed |
 
 The channel:
 
 | Figure | Slow | Typical | Fast | Limit |
 |---|---|---|---|---|
-| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 5.40 / 5.36 | 4.90 / 4.87 | 4.36 / 4.34 | 4 to 6 |
-| Peaking time, 5 / 10 pF (us) | 1.00 / 1.04 | 1.00 / 1.03 | 1.01 / 1.06 | 0.8 to 1.2 |
-| Tail from 6 us after the peak, 13 fC, worse of 5 / 10 pF and of the two leakage directions (%) | 0.40 | 0.44 | 0.75 | 2 |
-| Tail, 66 fC, the same (%) | 0.47 | 0.28 | 0.47 | 2 |
-| Tail, 13 fC, 10 mismatch samples at typical, mean plus 3 sigma (%) | | 0.61 | | 2 |
-| ENC at 5 pF, 5 nA, worse direction (e, .noise) | 596 | 649 | 782 | 800 |
-| ENC at 10 pF (e, .noise, stretch row) | 653 | 706 | 841 | 900 |
-| Baseline shift, 5 nA into / out of the input (mV) | 0.03 / 0.03 | 0.04 / 0.04 | 0.16 / 0.16 | 10 |
-| Baseline offset sigma, 30 mismatch samples (mV) | | 1.85 | | 5 |
+| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 5.27 / 5.23 | 4.79 / 4.76 | 4.26 / 4.24 | 4 to 6 |
+| Peaking time, 5 / 10 pF (us) | 1.00 / 1.05 | 0.99 / 1.03 | 1.00 / 1.04 | 0.8 to 1.2 |
+| Tail from 6 us after the peak, 13 fC, worse of 5 / 10 pF and of the two leakage directions (%) | 0.36 | 0.39 | 0.70 | 2 |
+| Tail, 66 fC, the same (%) | 0.43 | 0.26 | 0.43 | 2 |
+| Tail, 13 fC, 10 mismatch samples at typical, mean plus 3 sigma (%) | | 0.71 | | 2 |
+| Drift of the tail's no-charge reference (mV) | 0.001 | 0.0005 | 0.0003 | 0.13 |
+| ENC at 5 pF, 1 Hz to 10 GHz, worse direction, extracted core / schematic (e) | 524.2 / 534.6 | 564.0 / 580.5 | 670.1 / 695.9 | 800, own 700 |
+| ENC at 10 pF, the same (e, stretch row) | 588.7 / 597.4 | 629.3 / 643.8 | 737.7 / 761.8 | 900 |
+| Share of the noise power below 1 kHz / above 10 MHz, 5 pF, extracted (%) | 5.2 / 0.38 | 5.6 / 0.62 | 5.5 / 0.87 | |
+| Baseline shift, 5 nA into / out of the input (mV) | 0.03 / 0.03 | 0.03 / 0.03 | 0.09 / 0.09 | 10 |
+| Baseline offset sigma, 30 mismatch samples, extracted / schematic (mV) | | 1.66 / 1.61 | | 5 |
+| Threshold set by the channel command (mV, and fC at the typical 4.79 mV/fC) | 220.9 (14.31 fC) | 212.0 (12.99 fC) | 202.0 (11.62 fC) | |
+| Trim code found with the leakage drawn / sourced | 0 / 0 | 3 / 3 | 7 / 7 | equal |
 | Hits of 4 at 19.5 fC / 6.5 fC, either leakage direction | 4 / 0 | 4 / 0 | 4 / 0 | 4 / 0 |
-| Latency from the injection edge, 19.5 fC (us) | 0.52 | 0.60 | 0.73 | 10 |
-| Power (mW) | | 0.40 | | 0.8 |
-| Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 74.9 / 87.0 / 78.5 / 77.8 / 50.7 | 74.3 / 85.8 / 75.2 / 75.7 / 55.8 | 74.3 / 84.2 / 72.8 / 73.3 / 56.7 | 45 |
-| Start-up settling (ms) | 0.34 | 0.20 | 0.15 | 5 |
-| Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 4.41 | 1.19 | 2.45 | 5 |
-| Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.22 / 0.29 / 1.22 | 0.06 / 0.28 / 0.45 | 0.34 / 0.76 / 1.10 | 5 |
-| S-curve width, 10 to 90 %, model, stretch row (fC) | 0.229 | 0.250 | **0.312** | 0.3 |
+| Latency from the injection edge, 19.5 fC (us) | 0.57 | 0.60 | 0.66 | 10 |
+| Step at `shout` for 1 mV on `vdda` / 1 mV on `vssa` / 10 mV on `vddd` / 10 mV on `vssd` (mV) | 0.43 / 4.16 / 0.005 / 0.004 | 0.49 / 4.29 / 0.005 / 0.066 | 0.58 / 4.38 / 0.006 / 1.85 | 13 |
+| Input ground's own step, 1 mV on `vssi` against the detector's return (mV) | 26.5 | 28.7 | 31.1 | |
+| Power (mW) | | 0.47 | | 0.8 |
+| Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 74.2 / 70.0 / 49.8 / 71.8 / 50.5 | 73.7 / 67.1 / 48.2 / 68.4 / 55.7 | 73.9 / 64.2 / 49.9 / 64.6 / 56.5 | 45 |
+| Start-up settling (ms) | 0.33 | 0.16 | 0.10 | 5 |
+| Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 2.33 | 0.84 | 0.21 | 5 |
+| Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.71 / 0.76 / 0.06 | 0.61 / 0.25 / 0.003 | 1.68 / 0.93 / 0.43 | 5 |
+| S-curve width, 10 to 90 %, model, stretch row (fC) | 0.205 | 0.226 | 0.275 | 0.3 |
 
-The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The drawn core is 786.5 by 237.3 um (186,630 um2), with zero DRC errors and an LVS match. `.ci/run` on a clean clone of commit 1a14f7e took 2349 s (39 minutes) on 8 cores.
+The published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core; over 1 Hz to 10 GHz the same circuit read 858.3 e on the schematic at fast. The ENC margin came from 10 uA into each amplifier, longer mirror loads in their OTA and VR2's filter at 250 Hz (`doc/design_notes.rst`); the price is the shaper's margin, 48 to 50 degrees against 45.
+
+The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The drawn core is 788.0 by 244.0 um in its bounding box (192,278 um2), with zero DRC errors and an LVS match. `.ci/run` on a clean clone of commit 9a58207 took 3399 s (57 minutes) on 8 cores, above the aim of about 45 minutes: the spec check of `signoff/kamfe.toml` took 2657 s and its faults 502 s.
 
 Planted faults, each a patch in `tests/faults/` that the `faults` check of signoff applies to a copy:
 
