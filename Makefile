@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all channel inject logic reset flow model-params datasheet test-model test-doc layout layout-plot centroid test test-rtl test-bench test-layout signoff clean
+.PHONY: all channel inject logic reset flow model-params datasheet test-model test-doc layout layout-plot centroid pins mim-area test test-rtl test-bench test-layout signoff clean
 
 all: channel
 
@@ -37,10 +37,16 @@ layout:
 centroid: layout
 	$(PYTHON) layout/centroid.py build/layout/kamfe_core.gds
 
+pins: layout
+	$(PYTHON) layout/pins.py build/layout/kamfe_core.gds
+
+mim-area: layout
+	$(PYTHON) layout/mim_area.py build/layout/kamfe_core.gds
+
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/kamfe_core.gds doc/kamfe_core_layout.png
 
-test: test-rtl test-bench test-layout test-model test-doc centroid cosim signoff
+test: test-rtl test-bench test-layout test-model test-doc centroid pins cosim signoff
 
 test-rtl:
 	bash tests/rtl/run.sh

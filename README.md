@@ -82,7 +82,7 @@ Planted faults, each a patch in `tests/faults/` that the `faults` check of signo
 
 ## Use
 
-`make` runs the channel at typical and prints its hits. `make test` runs what CI runs: the sequencer's directed test in Icarus, the tests of our own measurement scripts (benches, layout, model and datasheet tables), the drawn core's build and centroid check, and then `signoff run` on each configuration in `signoff/`. `make crossings` runs the crossings outside CI, `make datasheet` remakes the datasheet's plots and tables, and `make model-params` rewrites the model's typical parameters.
+`make` runs the channel at typical and prints its hits. `make test` runs what CI runs: the sequencer's directed test in Icarus, the tests of our own measurement scripts (benches, layout, model and datasheet tables), the drawn core's build with its centroid and pin checks, and then `signoff run` on each configuration in `signoff/`. `make crossings` runs the crossings outside CI, `make datasheet` remakes the datasheet's plots and tables, and `make model-params` rewrites the model's typical parameters, and `make mim-area` prints the MIM area of the drawn core, the channel and a 64-channel chip.
 
 `signoff` is a required tool, together with ngspice (with d_cosim and its Icarus shim), Icarus Verilog, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Only its last line SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a run ends SIGNOFF OPEN, and a missed row that is not listed ends it SIGNOFF FAIL.
 
@@ -92,7 +92,7 @@ Planted faults, each a patch in `tests/faults/` that the `faults` check of signo
 |---|---|
 | `spice/` | one subcircuit a block, and the channel top |
 | `bench/` | ngspice decks, one a bench, with the shared detector, reference, charge, trim-search and idle-input fragments (`*.inc`), the command benches (channel, model, logic, reset) and the noise-contribution script |
-| `layout/` | the drawn core's klayout.db script, its centroid check and its plot |
+| `layout/` | the drawn core's klayout.db script, its centroid and pin checks, its MIM area and its plot |
 | `model/` | the real-number model of the channel, its bench module and its typical parameters |
 | `rtl/` | the test sequencer and its d_cosim wrapper |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
