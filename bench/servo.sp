@@ -34,7 +34,7 @@ xmf_copy meter_mf_drain meter_mf_gate meter_mf_source 0 sg13_lv_nmos w=2u l=60u 
 * the dead state, and a level or current that moves between the last two windows is not
 * settled; either one stops the bench without its figures.
 .control
-set normal_nodes = ( servo_tail servo_mirror servo_hold steer_tail steer_ref steer_sink steer_source steer_offset source_gate sink_in sink1 sink_bias nano_p nano_n )
+set normal_nodes = ( servo_tail servo_mirror servo_hold steer_tail steer_ref steer_sink steer_source steer_offset source_gate sink_in sink_vg2 sink_bias nano_p nano_n )
 set fast_nodes = ( fast_tail fast_source fast_mirror servo_tail servo_mirror servo_hold steer_sink steer_source source_gate )
 let servo_levels = vector(4)
 let servo_levels[0] = 1e3

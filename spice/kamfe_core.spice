@@ -181,12 +181,12 @@ xmlsource1 vg2 source_gate vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p p
 xmlsource2 vg2 source_gate vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlsource3 vg2 source_gate vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlsource4 vg2 source_gate vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsink1 sink1 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsink2 sink2 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsink3 sink3 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsink4 sink4 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsinkc1 vg2 sink_bias sink1 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsinkc2 vg2 sink_bias sink2 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsinkc3 vg2 sink_bias sink3 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlsinkc4 vg2 sink_bias sink4 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink1 sink_vg2 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink2 sink_vg2 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink3 sink_vg2 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsink4 sink_vg2 steer_sink vssa vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc1 vg2 sink_bias sink_vg2 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc2 vg2 sink_bias sink_vg2 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc3 vg2 sink_bias sink_vg2 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlsinkc4 vg2 sink_bias sink_vg2 vssi sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends kamfe_core
