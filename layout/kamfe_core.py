@@ -402,13 +402,15 @@ def p(name, d, g, s, w, l, ng=1, count=1):
     return Bank(name, "pmos", d, g, s, w, l, ng, count, rail="vdda")
 
 
+# Fingers keep the schematic's widths: the follower in 4 um fingers sat 47 mV higher than in
+# its one 24 um finger at slow, and the fold's PMOS cascode lost 7 dB of the CSPA's gain to it.
 inputs, stack, cfs = input_array(), feedback_stack(), cf_array()
 rows = [
-    Row("nmos", [inputs, stack, cfs]),
+    Row("nmos", [inputs, stack, cfs, n("xmfollow", "vdda", "high", "out", 24, 0.5, ties=True)]),
     Row("pmos", [
         p("xmsource", "fold", "bias_quiet", "vdda", 8, 2, 25),
         p("xmrsource", "replica_fold", "bias_quiet", "vdda", 7.14, 2),
-        p("xmpcascode", "high", "cascode_p", "fold", 5, 1, 2),
+        p("xmpcascode", "high", "cascode_p", "fold", 10, 1),
         p("xmrcascode", "replica", "cascode_p", "replica_fold", 0.5, 1),
         p("xmf0", "f0_drain", "nano_p", "vdda", 1, 10, 2),
         p("xmf0pz", "vg2", "nano_p", "vdda", 1, 10, 4, 2),
@@ -428,7 +430,6 @@ rows = [
         n("xmsink", "sink", "ibias", "vssa", 4, 4, 4),
         n("xmncascode", "high", "cascode_n", "sink", 4, 1),
         n("xmfsink", "out", "ibias", "vssa", 4, 4, 8),
-        n("xmfollow", "vdda", "high", "out", 4, 0.5, 6),
         n("xmvgf", "vdda", "f0_drain", "vgf", 2, 1),
         n("xmncdiode", "cascode_n_raw", "cascode_n_raw", "vssa", 1, 8),
         n("xmlsinkc", "servo", "sink_bias", "sink_in", 1, 10),
@@ -488,10 +489,10 @@ rows = [
 
 # Tracks of each channel from the bottom up, between an up row and the down row above it.
 CHANNELS = [
-    ["fold", "replica_fold", "cascode_n", "replica", "vgf", "out", "vg2", "f0_drain", "bias_quiet",
-     "cascode_p", "high", "nano_p", "source_gate", "servo", "servo_mirror", "servo_tail",
+    ["fold", "replica_fold", "cascode_n", "replica", "vgf", "vssa", "out", "high", "vdda", "vg2",
+     "f0_drain", "bias_quiet", "cascode_p", "nano_p", "source_gate", "servo", "servo_mirror", "servo_tail",
      "servo_hold", "fast_mirror", "fast_tail"],
-    ["ibias", "vssa", "bias_p", "cascode_p", "micro_p", "replica", "sink", "cascode_n", "high", "out",
+    ["ibias", "bias_p", "cascode_p", "micro_p", "replica", "sink", "cascode_n", "vssa", "high", "out",
      "vdda", "f0_drain", "vgf", "cascode_n_raw", "sink_bias", "servo", "sink_in", "steer_sink", "vg2",
      "sink_vg2", "nano_n", "nano_p", "steer_ref", "fast_source", "servo_tail", "servo_hold",
      "fast_tail", "settle", "fast_sink", "settle_n", "steer_tail", "steer_source"],
@@ -504,10 +505,13 @@ CHANNELS = [
 # Metal4 trunks at the left edge, and at the right edge for the rails' far ends and the
 # settle inverter's nets, which leave the cell beside the fast-mode switches
 LEFT_TRUNKS = ["vssi", "vdda", "vssa", "servo", "ibias", "out", "vg2", "vgf", "replica", "cascode_n",
-               "f0_drain", "bias_quiet", "cascode_p", "high", "nano_p", "source_gate", "servo_mirror",
-               "servo_tail", "servo_hold", "fast_mirror", "fast_tail", "nano_n", "bias_p",
-               "cascode_n_raw", "sink_bias", "steer_sink", "steer_ref", "fast_sink", "steer_tail",
-               "steer_source"]
+               "f0_drain", "bias_quiet", "cascode_p", "high", "nano_p", "servo_mirror", "servo_hold",
+               "fast_mirror", "nano_n", "bias_p", "cascode_n_raw", "sink_bias", "steer_ref", "fast_sink",
+               "steer_tail"]
+# The servo's nanoampere nodes that span two channels climb on Metal4 beside their own devices,
+# where no stub of the rows between them runs, to keep their tracks short.
+LOCAL_TRUNKS = {"source_gate": 217.0, "servo_tail": 232.0, "steer_sink": 262.0, "fast_tail": 266.0,
+                "steer_source": 303.0}
 RIGHT_TRUNKS = ["vssi", "vdda", "settle", "settle_n", "vddd", "vssd"]
 
 width = max(row.length for row in rows)
@@ -520,6 +524,7 @@ x = width + 3.0
 for net in RIGHT_TRUNKS:
     trunk_x["right_" + net] = x + (0.5 if net in SUPPLIES else 0.14)
     x = trunk_x["right_" + net] + (0.8 if net in SUPPLIES else 0.44)
+trunk_x.update(LOCAL_TRUNKS)
 trunk_y = {net: [] for net in trunk_x}
 
 # rows and channels, from the bottom up
@@ -575,6 +580,13 @@ for name, side, x, index, top_net, bottom_net in CAPACITORS:
         box(top, "metal4", px - 0.14, channel[net] - 0.16, px + 0.14, py + 0.16)
         square(top, "via3", px, channel[net], 0.095)
         extent.setdefault((index, net), []).append(px)
+
+# A supply track runs the whole channel, so that it shields the tracks on either side of it.
+for index in range(len(tracks)):
+    span = [x for (i, net), xs in extent.items() if i == index for x in xs]
+    for net in ("vssa", "vdda"):
+        if net in tracks[index]:
+            extent.setdefault((index, net), []).extend((min(span), max(span)))
 
 for (index, net), xs in extent.items():
     y_track = tracks[index][net]
