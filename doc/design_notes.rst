@@ -32,6 +32,16 @@ Core
 - **Servo at the hot corner, attempt 3 (sg13_lv only).** A floor of 0.11 V under the nanoampere NMOS (1.25 uA through rppd, as high as the sink into ``in`` at 0.225 V allows) did not lift the mirror diode's own voltage: it kept 30 mV at fast, the integrator's mirror copied 63 % of its current and Mf kept 1.9 to 2.3 nA. Each mirror diode driven from its drain through a 0.3/10 um NMOS follower had 0.10 to 0.47 V across it and brought Mf to 0.17 nA or less, and with a floating class-AB stage driven at one gate the idle of the non-conducting side was 0.20 to 0.58 nA at the three corners (operating points of private decks, not the rows' transients). But ``sink_gate`` sits at 0.12 to 0.23 V at fast, where no nanoampere current can pull it, so only one gate could be driven; with the PMOS side carrying 5 nA the floating PMOS nearly turns off, the loop gain rose 20 to 60 times over its idle value and the normal mode's margin fell to 31.6 degrees at fast and 18.7 at slow, with the fast mode unstable and 80 fC into ``vg2`` (``signoff sim signoff/kamfe.toml cspa --corner fast --schematic``). A quarter of the integrator's current gave 63 and 52 degrees in the normal mode but left the fast mode at 19 to 27 degrees. None was kept. The servo's four rows stand in ``signoff/pending`` with the unchanged circuit's figures; a next attempt would drive both output gates alike, from an integrator with two hold nodes whose common level is the class-AB control.
 - **Bench charge 6 % low.** ngspice's default largest step under-resolved the 66 fC edge; ``bench/cspa.sp`` sets a 0.1 us largest step.
 
+Drawn core
+----------
+
+The second drawing of ``layout/kamfe_core.py`` placed the banks by hand in nine rows with named tracks between them; the notes below are its failures, each from ``signoff run signoff/kamfe_core.toml`` or the named run on the extracted core.
+
+- **Every gate open in extraction once nofill was drawn.** LVS found 102 NMOS against 39. Magic reads Activ and GatPoly nofill (datatypes 23) as obstruction types on its active plane that replace whatever poly, diffusion or contact lies under them, so each finger's gate lost its poly outside the channel. Those two nofill layers are now cut 50 nm clear of every gate, diffusion and contact; the metal nofill covers the arrays whole.
+- **Pole-zero charge 54.75 fC against 54.6 at typical.** The ``out`` and ``vg2`` tracks ran side by side for 200 um and coupled 32 fF, which adds to the 1.33 pF of the Cpz array (``signoff sim signoff/kamfe.toml cspa --corner tt``). A ``vssa`` and a ``vdda`` track now run the whole channel on either side of ``out`` and ``high``: 6.3 fF, 52.99 fC at slow.
+- **Servo margins lost to the trunks at the cell's edge.** With every net that spans two channels climbing at the left edge, ``source_gate`` carried 222 fF and ``steer_source`` 199 fF, against 52 and 35 fF in the first drawing; the servo's fast-mode margin read 49.8 degrees and the leakage loop's 47.9 at typical (``... cspa --corner tt``, ``... stability --corner tt``). The five nanoampere nodes of the servo that span two channels now climb on Metal4 beside their own devices: 33 to 74 fF, 52.8 degrees in fast mode at slow (``... cspa --corner slow``).
+- **Open-loop gain of 59.5 dB at slow against 66.** The follower was drawn as six 4 um fingers and the fold's PMOS cascode as two of 5 um, where the schematic has one 24 um and one 10 um finger. LVS takes parallel fingers as one device, but the kit's narrow-width shift put ``high`` 47 mV higher, and the PMOS cascode, 0.13 V from its source at slow, lost its output resistance (an ``op`` and ``ac`` of the extracted core at slow with every wiring capacitor removed read the same 60.6 dB). Each finger now has the schematic's width: 67.35 dB at slow (``... cspa --corner slow``).
+
 Pole-zero amplifier and shaper
 ------------------------------
 

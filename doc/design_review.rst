@@ -118,20 +118,20 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - every nanoampere node of the servo 4 Ut or more from its rail
      - ``bench/servo.sp``: own rows servo_headroom (100 mV, from a transient) and mf_dc_current at every corner, missed (``signoff/pending``)
    * - 26, drawn input in three pieces
-     - pins side by side at one edge beside M1
-     - the redrawn core, with an own check of the pin spacing (next issue of work, not built yet)
+     - ``in``, ``gate`` and ``servo`` side by side at the bottom edge beside M1, 1.7 um apart
+     - ``layout/pins.py`` in ``make test`` (every port labelled on its metal, the three inputs within 10 um), with its tests in ``tests/layout``
    * - 27, M1 not drawn for isolation
      - M1 and its cascode in one array with dummies and a closed ring, the replica as its end finger
-     - the redrawn core (not built yet)
+     - LVS of ``signoff/kamfe_core.toml``; the array is drawn by ``input_array`` in ``layout/kamfe_core.py``
    * - 28, fill may land beside the matched arrays
-     - nofill over the matched arrays, M1 and the input
-     - the redrawn core (not built yet)
+     - nofill over the matched arrays, M1 and the input lines, cut clear of the devices on Activ and GatPoly, which Magic reads as obstructions
+     - ``layout/kamfe_core.py``; LVS of ``signoff/kamfe_core.toml`` with the nofill drawn
    * - 29, one via stack per rail
-     - via arrays at both ends of every rail, rails sized for 1 mV
-     - the redrawn core (not built yet)
+     - via arrays at both ends of every rail; the input row's rail 1.5 um of Metal1 with twelve vias a level at each end, 0.67 mV from M1's source to the ``vssi`` label at the high corner, by hand (comment in ``draw_rail``)
+     - DRC and LVS of ``signoff/kamfe_core.toml``
    * - 30, the core's script is a channel router
-     - rewritten by hand with explicit wires
-     - the redrawn core (not built yet)
+     - rewritten by hand: banks in nine rows, tracks named per channel, straight stubs, no router or netlist reader
+     - ``layout/kamfe_core.py``
    * - 31, tail reference drift unbounded
      - the drift of the no-charge reference is judged
      - ``bench/tail.sp``: own row reference_drift at every corner
@@ -142,8 +142,8 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - the gains and poles from runs of the amplifiers alone
      - ``bench/model.py`` fits the real-pole amplifier and the shaper from ``bench/model_blocks.sp`` at the die's code; rows model_13fc, model_33fc and model_66fc
    * - 34, core area
-     - half the area or less, MIM over devices
-     - ``kamfe_core.area_um2`` after the redrawn core (not built yet)
+     - half the area or less, MIM over the rows
+     - figure ``kamfe_core.area_um2`` of ``signoff/kamfe_core.toml``
    * - 35, trim search accepts a dead state
      - each search run starts with ``settle`` high after the operating point and loads its code inside it; a pulse under half its expected height or outside 0.5 to 2 us stops the deck
      - ``bench/trim_search.inc`` in every deck that depends on the pulse shape; own row trim_codes_equal from the channel command at every corner
@@ -160,8 +160,8 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - the filter resistor bypassed while ``settle`` is high
      - ``bench/startup.sp``, rows startup_baseline_error and startup_baseline_error_reversed
    * - 40, capacitor area beyond the kit's recommendation
-     - filters to MOS gate capacitance where the leakage allows, MIM area printed
-     - the redrawn core and the drawn channel (not built yet)
+     - the cascode filter on PMOS gate capacitance (0.3 mV of leakage shift at fast); the 20 pF source-gate filter stays MIM (31 mV); MIM area printed
+     - ``make mim-area``; the bias and VR2 filters with the drawn channel (next issue of work, not built yet)
 
 Found while designing
 ---------------------

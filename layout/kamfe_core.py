@@ -5,7 +5,8 @@
 #
 # Rows of banks stand on supply rails with a channel of Metal3 tracks above each; every bank
 # is strapped on Metal2 at its left and its straps run up to the tracks named for its channel.
-# Nets that leave their channel run on Metal4 at the cell's left edge.
+# Nets that leave their channel climb on Metal4 at the cell's left edge, the servo's nanoampere
+# nodes beside their own devices. The capacitors lie over the rows on Metal5 and TopMetal1.
 
 import os
 
@@ -205,9 +206,9 @@ def draw_rail(row, end, rows=2):
     tie(top, x0 - 0.6, y0, x1 + 0.6, y1, row.kind)
     if row.kind == "pmos":
         box(top, "nwell", x0 - 1.0, y0 - 0.3, x1 + 1.0, row.y + row.height - 0.6)
-    # M1's 140 uA leaves its fingers, 6 to 49 um from the vssi trunk, along this 1.5 um Metal1
-    # rail (135 mOhm/sq at the high corner: 0.34 mV) and climbs twelve vias a level (9 Ohm
-    # each, three levels: 0.32 mV) to the trunk, where vssi is labelled: 0.66 mV in all.
+    # M1's 140 uA leaves its fingers, 7 to 49 um from the vssi trunk, along this 1.5 um Metal1
+    # rail (135 mOhm/sq at the high corner: 0.35 mV) and climbs twelve vias a level (9 Ohm
+    # each, three levels: 0.32 mV) to the trunk, where vssi is labelled: 0.67 mV in all.
     for x in (x0, x1):
         box(top, "metal1", x - 0.5, (y0 + y1) / 2 - 0.21 * rows - 0.05, x + 0.5, (y0 + y1) / 2 + 0.21 * rows + 0.05)
         via(top, x, (y0 + y1) / 2, 1, 4, columns=2, rows=rows)
