@@ -37,7 +37,9 @@ Drawn core
 
 The second drawing of ``layout/kamfe_core.py`` placed the banks by hand in nine rows with named tracks between them; the notes below are its failures, each from ``signoff run signoff/kamfe_core.toml`` or the named run on the extracted core.
 
-- **Every gate open in extraction once nofill was drawn.** LVS found 102 NMOS against 39. Magic reads Activ and GatPoly nofill (datatypes 23) as obstruction types on its active plane that replace whatever poly, diffusion or contact lies under them, so each finger's gate lost its poly outside the channel. Those two nofill layers are now cut 50 nm clear of every gate, diffusion and contact; the metal nofill covers the arrays whole.
+- **Every gate open in extraction once nofill was drawn.** LVS found 102 NMOS against 39. Magic reads Activ and GatPoly nofill (datatypes 23) as obstruction types on its active plane that replace whatever poly, diffusion or contact lies under them, so each finger's gate lost its poly outside the channel. Those two nofill layers were cut 50 nm clear of every gate, diffusion and contact.
+- **Wiring capacitance lost under the nofill.** The metal nofill hid the wires from one another in the same way: ``in`` read 1 fF extracted against 43 fF with no nofill drawn, ``out`` 183 against 267 and ``vg2`` 121 against 222 (sums of the wiring capacitors of each net in the netlist of ``signoff run signoff/kamfe_core.toml --only pex``). Each layer's nofill now keeps 1 um clear of that layer's own shapes, closer than the chip's fill may come: 41, 266 and 221 fF.
+- **25 fF between ``in`` and ``out`` under the Cf array.** The lines from the stack to the Cf array ran 0.32 um apart for 128 um: 24.9 fF from ``in`` to ``out`` beside the 500 fF of Cf, and 39.8 fF from ``out`` to ``vg2`` beside the 1.33 pF of the Cpz array, which would have moved the pole-zero ratio by 2 %. Two grounded lines between them took these to 3.6 and 17.0 fF.
 - **Pole-zero charge 54.75 fC against 54.6 at typical.** The ``out`` and ``vg2`` tracks ran side by side for 200 um and coupled 32 fF, which adds to the 1.33 pF of the Cpz array (``signoff sim signoff/kamfe.toml cspa --corner tt``). A ``vssa`` and a ``vdda`` track now run the whole channel on either side of ``out`` and ``high``: 6.3 fF, 52.99 fC at slow.
 - **Servo margins lost to the trunks at the cell's edge.** With every net that spans two channels climbing at the left edge, ``source_gate`` carried 222 fF and ``steer_source`` 199 fF, against 52 and 35 fF in the first drawing; the servo's fast-mode margin read 49.8 degrees and the leakage loop's 47.9 at typical (``... cspa --corner tt``, ``... stability --corner tt``). The five nanoampere nodes of the servo that span two channels now climb on Metal4 beside their own devices: 33 to 74 fF, 52.8 degrees in fast mode at slow (``... cspa --corner slow``).
 - **Open-loop gain of 59.5 dB at slow against 66.** The follower was drawn as six 4 um fingers and the fold's PMOS cascode as two of 5 um, where the schematic has one 24 um and one 10 um finger. LVS takes parallel fingers as one device, but the kit's narrow-width shift put ``high`` 47 mV higher, and the PMOS cascode, 0.13 V from its source at slow, lost its output resistance (an ``op`` and ``ac`` of the extracted core at slow with every wiring capacitor removed read the same 60.6 dB). Each finger now has the schematic's width: 67.35 dB at slow (``... cspa --corner slow``).

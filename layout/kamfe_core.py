@@ -285,8 +285,8 @@ def input_array():
 
 
 # Mf, the Mpz units and the VGF replica: one stack with dummies, strapped at the left
-STACK_STRAPS = {"vgf": -1.2, "out": -1.9, "in": -2.6, "vg2": -3.3, "replica": -4.0,
-                "f0_drain": -4.7, "vssi": -5.4}
+STACK_STRAPS = {"vgf": -1.2, "out": -1.9, "vssi": -2.6, "in": -3.3, "vg2": -4.0, "replica": -4.7,
+                "f0_drain": -5.4}
 STACK = [("xmfreplica", "f0_drain", "vgf", "replica"), ("dummy_stack_low", "vssi", None, "vssi"),
          ("xmpz1", "vg2", "vgf", "out"), ("xmpz2", "vg2", "vgf", "out"), ("xmf", "out", "vgf", "in"),
          ("xmpz3", "vg2", "vgf", "out"), ("xmpz4", "vg2", "vgf", "out"),
@@ -303,14 +303,14 @@ def feedback_stack():
         b.units[name] = (right / 2, y + 1.0)
     b.strap_top = len(STACK) * 4.3 + 0.3
     for net, x in STACK_STRAPS.items():
-        low = {"in": -3.3, "out": -3.9, "vg2": -4.5, "vssi": RAIL[1] - 0.4}.get(net, -0.7)
-        strap(c, x, low, b.strap_top)
-        if net in ("in", "out", "vg2"):
-            via(c, x, low + 0.15, 2, 3)
+        strap(c, x, LINES.get(net, 0.0) - 0.15 if net in LINES else -0.7, b.strap_top)
+        if net in LINES:
+            via(c, x, LINES[net], 2, 3)
         if net == "vssi":
             square(c, "via1", x, RAIL[1] - 0.4, 0.095)
-            strap(c, x, -5.1, RAIL[1])
-            via(c, x, -4.95, 2, 3)
+            strap(c, x, SHIELDS[1] - 0.15, 0.0)
+            for y in SHIELDS:
+                via(c, x, y, 2, 3)
         elif net != "in":
             b.pins.append((net, x))
     b.left, b.right = -5.7, right + 0.3
@@ -321,11 +321,13 @@ def feedback_stack():
 
 
 # Cf and the Cpz units: D Cpz Cpz Cf Cpz Cpz D, over nothing, tabs out below to the lines
-# in, out, vg2 and vssi that the stack's straps reach under the rail
+# in, out and vg2 that the stack's straps reach under the rail. Grounded lines run between
+# them, which keeps Cf and the Cpz array free of 25 and 40 fF of line coupling.
 CF_ARRAY = [("dummy_cf_left", "vssi", "vssi"), ("xcpz1", "out", "vg2"), ("xcpz2", "out", "vg2"),
             ("xcf", "in", "out"), ("xcpz3", "out", "vg2"), ("xcpz4", "out", "vg2"),
             ("dummy_cf_right", "vssi", "vssi")]
-LINES = {"in": -3.15, "out": -3.75, "vg2": -4.35, "vssi": -4.95}
+LINES = {"in": -3.15, "out": -4.35, "vg2": -5.55}
+SHIELDS = (-3.75, -4.95)
 
 
 def capacitor(cell, x, y, side):
@@ -350,8 +352,9 @@ def cf_array():
         x = i * 20.1
         pads = capacitor(c, x, 4.0, 18.26)
         for net, (px, py) in zip((top_net, bottom_net), pads):
-            box(c, "metal4", px - 0.14, LINES[net] - 0.16, px + 0.14, py + 0.16)
-            square(c, "via3", px, LINES[net], 0.095)
+            y_line = LINES.get(net, SHIELDS[0])
+            box(c, "metal4", px - 0.14, y_line - 0.16, px + 0.14, py + 0.16)
+            square(c, "via3", px, y_line, 0.095)
             b.lines = getattr(b, "lines", []) + [(net, px)]
         b.units[name] = (x + 9.13, 4.0 + 9.13)
     b.left, b.right, b.top, b.strap_top = -0.6, 6 * 20.1 + 18.86, 23.0, 23.0
@@ -600,12 +603,17 @@ for (index, net), xs in extent.items():
 
 # the bottom lines from the stack to the Cf array, and the input pins at the bottom edge
 stack_x, cf_x = stack.x, cfs.x
+span = []
 for net, y_line in LINES.items():
     xs = [stack_x + STACK_STRAPS[net]] + [cf_x + px for name, px in cfs.lines if name == net]
     if net == "in":
         xs.append(inputs.x + 0.7)
     box(top, "metal3", min(xs) - 0.2, y_line - TRACK / 2, max(xs) + 0.2, y_line + TRACK / 2)
-BOTTOM = -5.6
+    span += xs
+span += [cf_x + px for name, px in cfs.lines if name == "vssi"]
+for y_line in SHIELDS:
+    box(top, "metal3", min(span) - 0.2, y_line - TRACK / 2, max(span) + 0.2, y_line + TRACK / 2)
+BOTTOM = -6.2
 in_x, gate_x, servo_x = inputs.x + 0.7, inputs.x + inputs.gate[0], inputs.x - 0.4
 via(top, in_x, LINES["in"], 2, 3)
 strap(top, in_x, BOTTOM, LINES["in"] + 0.16)
@@ -652,16 +660,18 @@ for block, names in ((stack, ("xmf", "xmpz1", "xmpz2", "xmpz3", "xmpz4")),
         top.shapes(layer["text"]).insert(pya.DText(name[1:].capitalize(), block.x + x, y))
 
 # nofill over the input array, the matched arrays and the input's lines
-# Magic reads Activ and GatPoly nofill as obstructions that overwrite any gate, diffusion or
-# contact under them, which opens every gate in extraction, so those two are cut around them.
+# Magic reads nofill as an obstruction that overwrites the poly, diffusion or contact under it
+# and hides a wire from its neighbours, which opened every gate and took 42 of the 43 fF off
+# `in` in extraction. Each layer's nofill therefore keeps 1 um clear of that layer's shapes
+# (Activ and GatPoly of both and of the contacts), closer than the fill may come anyway.
 keep_out = pya.Region()
 for x0, y0, x1, y1 in [(b.x + b.left, RAIL[0], b.x + b.right, b.top) for b in (inputs, stack, cfs)] + \
         [(inputs.x - 1.5, BOTTOM, cfs.x + cfs.right, 0.0)]:
     keep_out.insert(pya.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
-drawn = {name: pya.Region(top.begin_shapes_rec(layer[name])) for name in ("activ", "poly", "cont")}
+front = sum((pya.Region(top.begin_shapes_rec(layer[name])) for name in ("activ", "poly", "cont")), pya.Region())
 for name, index in zip(NOFILL_LAYERS, NOFILL):
-    cut = {"activ": drawn["poly"] + drawn["cont"], "poly": drawn["activ"] + drawn["cont"]}.get(name)
-    top.shapes(index).insert((keep_out - cut.sized(50)).decompose_trapezoids_to_region() if cut else keep_out)
+    drawn = front if name in ("activ", "poly") else pya.Region(top.begin_shapes_rec(layer[name]))
+    top.shapes(index).insert((keep_out - drawn.sized(1000)).decompose_trapezoids_to_region())
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
