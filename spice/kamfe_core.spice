@@ -12,6 +12,7 @@ xmpdiode bias_p bias_p vdda vdda sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.
 * bench reference. A 2 kHz corner keeps that noise, and the resistor's own, far below the
 * shaper's band.
 * Four units of 5 pF, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+* MIM, because 20 pF of PMOS gate leaks 9.1 nA at fast and would lift bias_quiet by 31 mV.
 xrquiet bias_p bias_quiet vssi rppd w=0.5u l=7692u b=0
 xcquiet1 bias_quiet vdda cap_cmim w=57.735u l=57.735u
 xcquiet2 bias_quiet vdda cap_cmim w=57.735u l=57.735u
@@ -23,10 +24,14 @@ xcquiet4 bias_quiet vdda cap_cmim w=57.735u l=57.735u
 xmncfeed cascode_n_raw bias_p vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmncdiode cascode_n_raw cascode_n_raw vssa vssi sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascode gate filter, 1 MOhm on 5 pF
+* cascode gate filter, 1 MOhm on 6 pF
 * Noise on the input cascode's gate reaches the input device's drain, so it is filtered too.
+* A PMOS gate 0.46 to 0.51 V above its well on vssa is in depletion, at 3.3 fF/um2.
+* It gives 5.89 to 6.11 pF over the corners, against 5.50 pF for the MIM at wcs.
+* It leaks 305 pA at fast, which moves cascode_n by 0.3 mV.
+* Fingers of 10 by 10 um, because the kit's model is valid only up to 10 um of width and length.
 xrcascode cascode_n_raw cascode_n vssi rppd w=0.5u l=1923u b=0
-xccascode cascode_n vssa cap_cmim w=57.7u l=57.7u
+xccascode vssa cascode_n vssa vssa sg13_lv_pmos w=180u l=10u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
 xmpcdiode cascode_p cascode_p vdda vdda sg13_lv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpcfeed cascode_p ibias vssa vssi sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
