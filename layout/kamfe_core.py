@@ -379,6 +379,20 @@ class Resistor(Block):
         self.top = self.strap_top = length / segments + 1.6
 
 
+def mos_capacitor(name, fingers):
+    """PMOS gate over its own well, 10 by 10 um fingers with source, drain and well on vssa."""
+    b = Block(name)
+    c = b.cell
+    right = instance(c, "pmos", 0.8, 10, 10, fingers, GATE_STRAP, SOURCE_STRAP, SOURCE_STRAP)
+    tie(c, 0.0, 11.9, right, 12.6, "pmos")
+    box(c, "nwell", -0.4, 0.3, right + 0.4, 13.0)
+    for x in (GATE_STRAP, SOURCE_STRAP):
+        strap(c, x, -0.7, 13.4)
+    b.pins = [("cascode_n", GATE_STRAP), ("vssa", SOURCE_STRAP)]
+    b.left, b.right, b.top, b.strap_top = -2.9, right + 0.7, 13.0, 13.4
+    return b
+
+
 def settle_inverter():
     """settle to settle_n on vddd and vssd; the PMOS in a well of its own, tied to vddd."""
     b = Block("settle_inverter")
@@ -480,6 +494,7 @@ rows = [
         n("xmsrdiode", "steer_ref", "steer_ref", "vssa", 0.5, 40),
         n("xmfdisconnect", "servo_hold", "settle", "fast_sink", 0.15, 0.15),
         settle_inverter(),
+        mos_capacitor("xccascode_low", 6),
     ]),
     Row("nmos", [
         Resistor("xrquiet", "bias_p", "bias_quiet", 7692, 160),
@@ -488,6 +503,7 @@ rows = [
     Row("nmos", [
         n("xmfmirror", "fast_sink", "fast_mirror", "vssa", 0.5, 80, 1, 4),
         n("xmfdiode", "fast_mirror", "fast_mirror", "vssa", 0.5, 80, 1, 4),
+        mos_capacitor("xccascode_high", 12),
     ]),
 ]
 
@@ -504,7 +520,7 @@ CHANNELS = [
      "sink_bias", "steer_tail"],
     ["servo_mirror", "servo_hold", "vssa", "steer_ref", "settle", "fast_sink", "settle_n", "vssd",
      "vddd", "bias_p", "bias_quiet", "cascode_n_raw", "cascode_n", "vdda"],
-    ["fast_mirror", "fast_sink", "vssa"],
+    ["fast_mirror", "fast_sink", "vssa", "cascode_n"],
 ]
 # Metal4 trunks at the left edge, and at the right edge for the rails' far ends and the
 # settle inverter's nets, which leave the cell beside the fast-mode switches
@@ -572,7 +588,7 @@ for index, row in enumerate(rows):
 # A tab drops on Metal4 to its track, clear of the Metal4 stubs of the row above the channel.
 CAPACITORS = [("xccomp", 57.7, 2.0, 1, "high", "vssa"), ("xchold", 51.6, 62.0, 1, "servo_hold", "vssa"),
               ("xcholdup", 25.8, 116.0, 1, "servo_hold", "vdda"), ("xcreplica", 25.8, 144.0, 1, "replica", "vssa"),
-              ("xcf0", 8.2, 172.0, 1, "f0_drain", "vssa"), ("xccascode", 57.7, 190.0, 1, "cascode_n", "vssa"),
+              ("xcf0", 8.2, 172.0, 1, "f0_drain", "vssa"),
               ("xcquiet1", 57.735, 2.0, 3, "bias_quiet", "vdda"), ("xcquiet2", 57.735, 64.0, 3, "bias_quiet", "vdda"),
               ("xcquiet3", 57.735, 126.0, 3, "bias_quiet", "vdda"), ("xcquiet4", 57.735, 188.0, 3, "bias_quiet", "vdda")]
 for name, side, x, index, top_net, bottom_net in CAPACITORS:
