@@ -32,6 +32,7 @@ chit hit 0 20f
 .nodeset v(xchannel.xcore.fold)=0.83 v(xchannel.xcore.cascode_n)=0.5 v(xchannel.xcore.drain)=0.15
 .nodeset v(xchannel.xcore.sink)=0.135 v(xchannel.xcore.servo_hold)=0.22 v(xchannel.xcore.servo_tail)=0.69
 .nodeset v(xchannel.xcore.replica_fold)=0.79 v(xchannel.xcore.replica_drain)=0.15
+.nodeset v(xchannel.xcore.cascode_n_raw)=0.5
 .nodeset v(xchannel.xblr.divide_down)=0.22 v(xchannel.xblr.fast_down1)=0.01 v(xchannel.xblr.fast_down2)=0.02
 .nodeset v(xchannel.xblr.fast_down3)=0.04
 
