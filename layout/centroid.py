@@ -13,6 +13,8 @@ import sys
 
 import klayout.db as db
 
+from gds import read_top, region
+
 DEFAULT_GDS = "build/layout/kamfe_core.gds"
 LIMIT_UM = 0.1
 TEXT = (63, 0)
@@ -21,13 +23,6 @@ ACTIV, GATPOLY, MIM = (1, 0), (5, 0), (36, 0)
 
 class CentroidError(Exception):
     pass
-
-
-def _region(layout, cell, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def _centroid(polygon):
@@ -84,17 +79,9 @@ def _distance(units, single, prefix):
 
 def check(path):
     """Return the Mf and Cf distances in um, and the number of copies of each."""
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise CentroidError(f"cannot read {path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CentroidError(f"{path} has {len(tops)} top cells, not one")
-    cell = tops[0]
-    shapes = {"mos": _region(layout, cell, GATPOLY) & _region(layout, cell, ACTIV),
-              "mim": _region(layout, cell, MIM)}
+    layout, cell = read_top(path, CentroidError)
+    shapes = {"mos": region(layout, cell, GATPOLY) & region(layout, cell, ACTIV),
+              "mim": region(layout, cell, MIM)}
     units = _units(layout, cell, shapes)
     return _distance(units, "Mf", "Mpz"), _distance(units, "Cf", "Cpz")
 

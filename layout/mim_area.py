@@ -12,7 +12,7 @@ import os
 import re
 import sys
 
-import klayout.db as db
+from gds import read_top, region
 
 DEFAULT_GDS = "build/layout/kamfe_core.gds"
 DEFAULT_SPICE = "spice"
@@ -34,18 +34,8 @@ class MimError(Exception):
 
 
 def core_um2(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise MimError(f"cannot read {path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise MimError(f"{path} has {len(tops)} top cells, not one")
-    index = layout.find_layer(*MIM)
-    if index is None:
-        return 0.0
-    return db.Region(tops[0].begin_shapes_rec(index)).merged().area() * layout.dbu ** 2
+    layout, top = read_top(path, MimError)
+    return region(layout, top, MIM).area() * layout.dbu ** 2
 
 
 def value(text, where):

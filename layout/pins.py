@@ -12,6 +12,8 @@ import sys
 
 import klayout.db as db
 
+from gds import read_top, region
+
 DEFAULT_GDS = "build/layout/kamfe_core.gds"
 PORTS = ("in", "gate", "servo", "out", "vg2", "settle", "ibias", "vdda", "vssa", "vddd", "vssd",
          "vssi")
@@ -23,25 +25,6 @@ LABEL, DRAWING = 25, 0
 
 class PinsError(Exception):
     pass
-
-
-def _read(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise PinsError(f"cannot read {path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PinsError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
-
-
-def _metal(layout, cell, number):
-    index = layout.find_layer(number, DRAWING)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def _on(region, point):
@@ -61,7 +44,7 @@ def labels(layout, cell):
             if not shape.is_text() or shape.text_string not in found:
                 continue
             if metal is None:
-                metal = _metal(layout, cell, number)
+                metal = region(layout, cell, (number, DRAWING))
             point = shape.text_pos
             found[shape.text_string].append(
                 (name, point.x * layout.dbu, point.y * layout.dbu, _on(metal, point)))
@@ -77,7 +60,7 @@ def spread(found):
 
 def check(path):
     """Return the input spread in um (None without all three inputs) and the list of faults."""
-    layout, cell = _read(path)
+    layout, cell = read_top(path, PinsError)
     found = labels(layout, cell)
     faults = []
     missing = [port for port in PORTS if not found[port]]
