@@ -20,9 +20,11 @@ dsourced in detector_bias sourced_leakage
 .model drawn_leakage d(is={drawn} xti=0 eg=0)
 .model sourced_leakage d(is={sourced} xti=0 eg=0)
 
-* 13 fC, then 66 fC, from a bench capacitor, 10 ns edges through 50 Ohm
+* 13 fC, then 66 fC, from a bench capacitor, 10 ns edges through 50 Ohm; events=0 fires none
+.param events=1
 ccharge in charge_plate 100f
-vcharge charge_far 0 pwl(0 0 {first} 0 {first+10n} -0.13 {second} -0.13 {second+10n} -0.79) ac 1
+vcharge charge_far 0 pwl(0 0 {first} 0 {first+10n} {-0.13*events} {second} {-0.13*events}
++ {second+10n} {-0.79*events}) ac 1
 rcharge charge_far charge_plate 50
 
 * stand-in for the real-pole amplifier's virtual ground, with a current meter

@@ -158,58 +158,76 @@ alterparam fast = 1
 * step, recovery and the pole-zero current, with the leakage drawn and then sourced
 * The current left in vg2 after each event is given in % of the event's charge over
 * 1.85 us, the scale on which the shaper turns a slow current into a fraction of its peak.
+* Each direction runs once with no event, and its charge and currents over the same windows
+* are taken off the event's: the servo is still settling from the release of settle 100 us
+* before the first event, and that drift alone read 1.2 fC over the window at typical.
 save v(in) v(out) i(vmeter) i(vsupply)
 foreach direction drawn sourced
   alterparam drawn = 1e-21
   alterparam sourced = 1e-21
   alterparam $direction = 5n
-  reset
-  tran 20n 560u 0 0.1u
-
-  let into_vg2 = -i(vmeter)
-  let unit_time = 1.85e-6
-  foreach event 13 66
-    if $event = 13
-      let start = first
-    else
-      let start = second
+  foreach events 0 1
+    alterparam events = $events
+    reset
+    tran 20n 560u 0 0.1u
+    if $events = 0
+      set reference = $curplot
     end
-    let before = start - 10e-6
-    let just_before = start - 0.1e-6
-    let window = start + 100e-6
-    let peak_end = start + 5e-6
-    meas tran base_current avg into_vg2 from=$&before to=$&just_before
-    meas tran base_out avg v(out) from=$&before to=$&just_before
-    let excess = into_vg2 - base_current
-    meas tran event_charge integ excess from=$&just_before to=$&window
-    meas tran top_out max v(out) from=$&start to=$&peak_end
-    let step = top_out - base_out
-    let scale = event_charge / unit_time
-    let at6 = start + 6e-6
-    let at20 = start + 20e-6
-    let at100 = start + 100e-6
-    meas tran rest6 find excess at=$&at6
-    meas tran rest20 find excess at=$&at20
-    meas tran rest100 find excess at=$&at100
-    let low = base_out + 0.1 * step
-    let high = base_out + 0.9 * step
-    meas tran rise_start when v(out)=$&low rise=1 from=$&start
-    meas tran rise_end when v(out)=$&high rise=1 from=$&start
-    meas tran recovered when v(out)=$&low fall=1 from=$&peak_end
-    let step_mv = step * 1e3
-    let rise_ns = (rise_end - rise_start) * 1e9
-    let recovery_us = (recovered - start) * 1e6
-    let charge_fc = event_charge * 1e15
-    let rest6_pct = rest6 / scale * 100
-    let rest20_pct = rest20 / scale * 100
-    let rest100_pct = rest100 / scale * 100
-    echo "step_{$event}fc_{$direction}_mv = $&step_mv"
-    echo "rise_{$event}fc_{$direction}_ns = $&rise_ns"
-    echo "recovery_{$event}fc_{$direction}_us = $&recovery_us"
-    echo "charge_vg2_{$event}fc_{$direction}_fc = $&charge_fc"
-    echo "pz_tail_{$event}fc_6us_{$direction}_pct = $&rest6_pct"
-    echo "pz_tail_{$event}fc_20us_{$direction}_pct = $&rest20_pct"
-    echo "pz_tail_{$event}fc_100us_{$direction}_pct = $&rest100_pct"
+    let into_vg2 = -i(vmeter)
+    let unit_time = 1.85e-6
+    foreach event 13 66
+      if $event = 13
+        let start = first
+      else
+        let start = second
+      end
+      let before = start - 10e-6
+      let just_before = start - 0.1e-6
+      let window = start + 100e-6
+      let at6 = start + 6e-6
+      let at20 = start + 20e-6
+      let at100 = start + 100e-6
+      meas tran base_current avg into_vg2 from=$&before to=$&just_before
+      let excess = into_vg2 - base_current
+      meas tran event_charge integ excess from=$&just_before to=$&window
+      meas tran rest6 find excess at=$&at6
+      meas tran rest20 find excess at=$&at20
+      meas tran rest100 find excess at=$&at100
+      if $events = 0
+        let drift_{$event} = vector(4)
+        let drift_{$event}[0] = event_charge
+        let drift_{$event}[1] = rest6
+        let drift_{$event}[2] = rest20
+        let drift_{$event}[3] = rest100
+      else
+        let drift = {$reference}.drift_{$event}
+        let event_charge = event_charge - drift[0]
+        let scale = event_charge / unit_time
+        let charge_fc = event_charge * 1e15
+        let rest6_pct = (rest6 - drift[1]) / scale * 100
+        let rest20_pct = (rest20 - drift[2]) / scale * 100
+        let rest100_pct = (rest100 - drift[3]) / scale * 100
+        let peak_end = start + 5e-6
+        meas tran base_out avg v(out) from=$&before to=$&just_before
+        meas tran top_out max v(out) from=$&start to=$&peak_end
+        let step = top_out - base_out
+        let low = base_out + 0.1 * step
+        let high = base_out + 0.9 * step
+        meas tran rise_start when v(out)=$&low rise=1 from=$&start
+        meas tran rise_end when v(out)=$&high rise=1 from=$&start
+        meas tran recovered when v(out)=$&low fall=1 from=$&peak_end
+        let step_mv = step * 1e3
+        let rise_ns = (rise_end - rise_start) * 1e9
+        let recovery_us = (recovered - start) * 1e6
+        echo "step_{$event}fc_{$direction}_mv = $&step_mv"
+        echo "rise_{$event}fc_{$direction}_ns = $&rise_ns"
+        echo "recovery_{$event}fc_{$direction}_us = $&recovery_us"
+        echo "charge_vg2_{$event}fc_{$direction}_fc = $&charge_fc"
+        echo "pz_tail_{$event}fc_6us_{$direction}_pct = $&rest6_pct"
+        echo "pz_tail_{$event}fc_20us_{$direction}_pct = $&rest20_pct"
+        echo "pz_tail_{$event}fc_100us_{$direction}_pct = $&rest100_pct"
+      end
+    end
   end
   let idle_from = first - 10e-6
   meas tran idle_supply avg i(vsupply) from=$&idle_from to=$&first
