@@ -23,7 +23,11 @@ chit hit 0 20f
 * stepping failed from the port guesses alone, and the transient fallback found the dead state.
 .nodeset v(xchannel.xcore.high)=0.65 v(xchannel.xcore.replica)=0.35 v(xchannel.xcore.vgf)=0.55
 .nodeset v(xchannel.xcore.fold)=0.83 v(xchannel.xcore.cascode_n)=0.5 v(xchannel.xcore.drain)=0.15
-.nodeset v(xchannel.xcore.sink)=0.135 v(xchannel.xcore.servo_hold)=0.22 v(xchannel.xcore.servo_tail)=0.69
+* The servo's hold node sits lower with the leakage sourced (0.17 V against 0.22 V at slow), so
+* a bench may move its guess with servo_hold_guess.
+.param servo_hold_guess=0.22
+.nodeset v(xchannel.xcore.sink)=0.135 v(xchannel.xcore.servo_hold)={servo_hold_guess}
+.nodeset v(xchannel.xcore.servo_tail)=0.69
 .nodeset v(xchannel.xcore.replica_fold)=0.79 v(xchannel.xcore.replica_drain)=0.15
 * The cascode filter's far side needs its own guess: with the PMOS gate capacitor on
 * cascode_n, every stepping failed at slow in mismatch sample 12 without it.

@@ -36,9 +36,12 @@ foreach detector 5p 10p
     alterparam cdet = $detector
     alterparam drawn = 5n
     alterparam sourced = 1e-21
+    alterparam servo_hold_guess = 0.22
     if $direction = 2
       alterparam drawn = 1e-21
       alterparam sourced = 5n
+      * From 0.22 V this case's op fell into the dead state at slow on the schematic.
+      alterparam servo_hold_guess = 0.19
     end
     reset
     op
