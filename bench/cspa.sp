@@ -161,6 +161,7 @@ alterparam fast = 1
 * Each direction runs once with no event, and its charge and currents over the same windows
 * are taken off the event's: the servo is still settling from the release of settle 100 us
 * before the first event, and that drift alone read 1.2 fC over the window at typical.
+* The run with no event only drifts, so it takes steps of up to 1 us.
 save v(in) v(out) i(vmeter) i(vsupply)
 foreach direction drawn sourced
   alterparam drawn = 1e-21
@@ -169,9 +170,11 @@ foreach direction drawn sourced
   foreach events 0 1
     alterparam events = $events
     reset
-    tran 20n 560u 0 0.1u
     if $events = 0
+      tran 20n 560u 0 1u
       set reference = $curplot
+    else
+      tran 20n 560u 0 0.1u
     end
     let into_vg2 = -i(vmeter)
     let unit_time = 1.85e-6

@@ -44,6 +44,37 @@ The second drawing of ``layout/kamfe_core.py`` placed the banks by hand in nine 
 - **Servo margins lost to the trunks at the cell's edge.** With every net that spans two channels climbing at the left edge, ``source_gate`` carried 222 fF and ``steer_source`` 199 fF, against 52 and 35 fF in the first drawing; the servo's fast-mode margin read 49.8 degrees and the leakage loop's 47.9 at typical (``... cspa --corner tt``, ``... stability --corner tt``). The five nanoampere nodes of the servo that span two channels now climb on Metal4 beside their own devices: 33 to 74 fF, 52.8 degrees in fast mode at slow (``... cspa --corner slow``).
 - **Open-loop gain of 59.5 dB at slow against 66.** The follower was drawn as six 4 um fingers and the fold's PMOS cascode as two of 5 um, where the schematic has one 24 um and one 10 um finger. LVS takes parallel fingers as one device, but the kit's narrow-width shift put ``high`` 47 mV higher, and the PMOS cascode, 0.13 V from its source at slow, lost its output resistance (an ``op`` and ``ac`` of the extracted core at slow with every wiring capacitor removed read the same 60.6 dB). Each finger now has the schematic's width: 67.35 dB at slow (``... cspa --corner slow``).
 
+- **The cascode filter moved to a PMOS gate.** The 5 pF MIM on ``cascode_n`` is now 18 PMOS fingers of 10 by 10 um with source, drain and well on ``vssa``: its gate, about 0.5 V above the well and so in depletion, gives 5.89 to 6.11 pF over the corners and leaks 305 pA at fast, 0.3 mV through the filter's 1 MOhm (one-off decks of the device alone and ``op`` of the core). The 20 pF source-gate filter stays MIM, because a PMOS gate of that size would leak about 9 nA at fast and lift ``bias_quiet`` by 31 mV. The gate takes 1800 um2 of silicon in two banks of the sixth and eighth rows, where the cell had room: 88,596 um2 in all.
+
+Wiring capacitance of the core's ports, summed over the wiring capacitors of each net in the extracted netlist (``signoff run signoff/kamfe_core.toml --only pex``), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First drawing
+     - Hand drawing
+   * - ``in``
+     - 51
+     - 47
+   * - ``gate``
+     - 34
+     - 34
+   * - ``servo``
+     - 7
+     - 108
+   * - ``out``
+     - 324
+     - 270
+   * - ``vg2``
+     - 425
+     - 205
+   * - ``vgf``
+     - 524
+     - 340
+
+``servo`` reaches the servo's output devices, 180 to 200 um from the input pins, through a trunk at the cell's edge; the channel joins it to ``in``, so the input node carries 189 fF of wiring against 92 fF before, 4 % of the 5 pF detector.
+
 Pole-zero amplifier and shaper
 ------------------------------
 
@@ -86,8 +117,13 @@ Benches
 - **Trim search read a dead run as a code.** At slow with the leakage sourced, the search's first run at code 3 saw ``shout`` 2 mV above ground and read a peak at 0.08 us, so the reversed-leakage channel cases at slow ran on code 4 (1.25 us). Gmin and source stepping failed at slow for codes 2 and 3 (bit 1 set, bit 2 clear) with either state of ``settle``, and ngspice's transient fallback found the dead state; codes 0, 1 and 4 converged. Each search run now takes its operating point at code 0 with ``settle`` high, loads its code 100 ns later, releases ``settle`` at 20 us and fires 13 fC at 40 us, and a pulse under 32.5 mV or peaking outside 0.5 to 2 us stops the deck. Both directions now find code 0 at slow, 3 at typical and 7 at fast (``signoff sim build/dev/trim.toml trim --corner slow`` and the same with ``--at drawn=1e-21 --at sourced=5n``, a private configuration holding ``bench/trim.sp``).
 - **Dead operating point at slow once the search had run.** On the extracted core at slow, the gain, tail, noise and model decks read a dead channel (0.11 mV/fC, a 220 % tail, 25,900 e) after their trim search had found code 0 (CI run of commit cdb5d0b). A plain ``op`` at code 0 with ``settle`` low converged through source stepping, while the transient's own operating point, with the same circuit and sources, failed gmin and source stepping and the transient fallback found the dead state. Each measured transient now follows an ``op``, which hands it its solution as the first guess: 5.39 mV/fC and a baseline of 152.6 mV at slow (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast --at cdet=5p``, extracted core).
 - **Dead operating point in the leakage bench at slow.** The leakage deck had no search and so was left without the ``op`` above; at slow with 5 nA sourced its transient's operating point fell into the dead state and ``shift_pos`` read 643 mV (``.ci/run`` on a clean clone of commit 664ad65). With an ``op`` ahead of each case it reads 0.028 mV (``signoff sim signoff/kamfe.toml leakage --corner slow``).
+- **Dead operating point in a mismatch sample with the PMOS filter gate.** With the cascode filter on a PMOS gate, sample 12 of the baseline bench at slow failed every stepping and its transient fallback found the dead state (978 mV, sigma 150.7 mV; ``signoff sim signoff/kamfe_schematic.toml baseline --corner slow``). A guess for ``cascode_n_raw`` beside the one for ``cascode_n`` in ``bench/channel.inc`` and ``bench/rails.sp`` let it converge at once: 1.75 mV on the schematic, 1.93 mV on the extracted core (``signoff sim signoff/kamfe.toml baseline --corner slow``).
+- **Dead operating point in the noise bench with the leakage sourced.** On the hand-drawn core's schematic at slow, the noise bench's op with 5 nA sourced failed every stepping and its transient fallback found the dead state (4540.6 e; ``.ci/run`` on a clean clone of commit 58c4218). The servo's hold node sits at 0.17 V there, against the 0.22 V guess taken from the drawn direction. The guess is a parameter of ``bench/channel.inc`` now, and the noise bench moves it to 0.19 V for the sourced direction: every op of both directions converged at the three corners on both netlists (one-off op decks from the run's folders).
 - **Dead operating points at slow after the restorer's change.** With the fast mode's sink built as a stack, the channel command's search with the leakage sourced and every case of the rails bench read a dead or unsettled channel at slow (``.ci/run`` on a clean clone of commit 49c2102). The search now takes an ``op`` before each run, as the measured transients do, and the stack's inner nodes carry their wire loads; the rails bench takes an ``op`` before each step and guesses for the restorer's stacks. The same guesses in ``bench/channel.inc`` sent the gain deck's slow run into the dead state, so they stay in the rails bench alone. Both directions then find code 0 at slow, every channel case counts 4 of 4 and 0 of 4, and the rails read 0.43 / 4.16 / 0.005 / 0.004 mV at slow (``signoff sim signoff/kamfe.toml channel --corner slow,tt,fast --at drawn=1e-21 --at sourced=5n``, ``... rails --corner slow``, ``... gain --corner slow,tt,fast``).
 - **Trim search of five runs at fast.** The walk from code 3 ran every code to 7 at fast and to 0 at slow. The second run now jumps by the typical 45 ns a code, and the walk goes on a code at a time only until both codes beside the crossing have run: codes 3, 6, 7 at fast, 3, 0 at slow and 3, 2 at typical, with the same codes as before (same command).
+- **Pole-zero charge read the servo's settling.** On the hand-drawn core the charge into ``vg2`` after 13 fC read 54.67 fC at typical against 49.4 to 54.6 (``.ci/run`` on a clean clone of commit 58c4218). The same deck with no event read 1.18 fC over the window: the servo, released from its fast mode 100 us before the event, was still settling, and its current into ``vg2`` rose by about 0.15 pA/us through the window. Each direction of ``bench/cspa.sp`` now runs once with no event and takes that run's charge and currents off the event's: 53.50 fC at typical (a copy of the deck at typical on the extracted core). The settling itself stays in the channel's figures: ``startup_baseline_error`` reads the baseline from 20 us after the release to the end of its 8 ms record.
+- **The pole-zero bench ran out of time at slow.** With a run of no event beside each direction's events, ``bench/cspa.sp`` ran four transients of 560 us with steps of at most 0.1 us, and at slow signoff stopped it after 30 minutes with the sourced direction unfinished (``.ci/run`` on a clean clone of commit 69d4ad2). The run with no event only drifts, so it now takes steps of up to 1 us, and the bench may take 45 minutes: 22 minutes at slow and 9 at typical beside a running CI, with the charge into ``vg2`` at 52.77 and 53.50 fC as before (``signoff sim signoff/kamfe.toml cspa --corner slow,tt``).
+- **The vdda step read as a wrong unit.** With the redrawn core's rails the step at ``shout`` for 1 mV on ``vdda`` fell to 0.17 to 0.25 mV, and signoff, finding it far below its 13 mV limit, took it as not printed in mV (same run). The figure is in mV, and the bench lists it with the digital rails' as printed.
 - **A rail's name read as a vector.** The first rails bench chose its case with ``if $rail = vdda``, which ngspice reads as a vector named ``vdda`` and stops. The bench picks its case by a counter.
 - **Power lost its reference current.** With ``iref`` fed against ``vssa`` its 10 uA no longer flows through the analog supply's source, and ``i(iref_source)`` is no vector for a current source. The power bench saves ``@iref_source[current]`` and adds it and the digital supply's current.
 
@@ -103,4 +139,5 @@ Planted faults
 
 - **Slips that the model follows.** The circuit fault for the model's agreement has to move a peak that the model, fitted to the slipped circuit, cannot follow. Eight slips were tried on a copy and followed by the model to within 5 % (``signoff sim signoff/kamfe.toml model --corner tt``, peak errors at 13 / 33 / 66 fC): a fifth of the shaper's bias current (66 fC at 0.24 %), a tenth (3.4 %), the OTA's output sink at a quarter (0.14 / 0.13 / 0.26 %), a Miller capacitor of 5 pF (0.56 / 0.76 / 0.53 %), the real-pole amplifier's bias mirror copied from the restorer's line (0.04 / 0.48 / 0.98 %, and 0.88 % at slow) or at a fifth of its width (0.17 / 0.18 / 0.46 %), a tenth of its width (0.65 / 1.17 / 3.29 %), and the OTA's tail 10 um long (0.008 / 0.24 / 0.12 %). The OTAs' slewing at 66 fC stays inside the model's error. The planted fault ``tests/faults/model_pzamp_bias_length.patch`` draws that bias mirror 60 um long in place of 6 um: the DC sweep then puts ``pzout``'s swing at about 0.15 V, which the model applies as a static limit, while in a pulse the shaper's middle node follows ``pzout`` and R1 draws less, so the transistors go past it. The 66 fC error is 8.05 % at fast (row model_66fc missed) and 4.44 % at typical, where it would not be caught.
 - **The model's fault crashed at fast.** With the shaper's output pole, the slip of ``tests/faults/pzamp_bias_length.patch`` (the real-pole amplifier's bias mirror 60 um long) made ``pzout``'s DC sweep turn back at fast, so the model bench refused the swing fit ("the sweep never passes 0.9") and row model_66fc had no figure there, which is no catch; at typical it missed by 9.61 % and at slow it read 2.09 % (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). The same slip takes the channel's gain to 6.58 / 6.53 mV/fC at typical and 6.78 / 6.70 at fast (5 / 10 pF), and at slow the peaking time to 1.31 us on code 0 (``... gain --corner slow,tt,fast`` on the patched copy, a figure at every point), so the fault is judged on row gain, a short bench. The model's rows keep no fault of their own: the eight other slips above are followed within 5 %.
+- **The missing-unit patch stopped applying.** ``tests/faults/core_missing_mpz.patch`` still edited the first drawing's array, so on the hand-drawn core the faults check ended in an error (same run). It is remade for the same slip on the new stack: the fourth Mpz unit left out of the schematic, the drawn stack and the list of centroid labels.
 - **The fault's patch stopped applying.** Once each amplifier took 10 uA from the bias block, ``tests/faults/pzamp_bias_length.patch`` no longer matched the bias mirror's line and the faults check ended in an error (``.ci/run`` on a clean clone of commit 664ad65). The patch is remade for the same slip on the new line; with the amplifier on about 1 uA the gain reads 6.68 / 6.61 mV/fC at typical (5 / 10 pF) and 5.59 / 5.53 at fast, so the slip is now caught at typical alone (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast`` on the patched copy).
