@@ -3,7 +3,7 @@ kamfe datasheet
 
 kamfe is one charge readout channel for a pixelated neutron imaging chip in IHP SG13G2. It turns the charge of a 5 to 10 pF silicon diode into a discriminator hit within a microsecond: a folded-cascode charge-sensitive preamplifier with a single MOSFET in its feedback, a matched MOSFET pole-zero pair, a real-pole amplifier, a CR-(RC)^2 shaper with a 1 us peaking time, a baseline restorer near 150 mV and a ground-sensing discriminator. The feedback transistor Mf and its four copies in the pole-zero pair carry the same gate voltage, so the pole-zero cancellation follows Mf's recovery at every signal size and temperature. A test injector and a SystemVerilog sequencer let a tester fire known charges and count the hits. The channel has an input ground that is also its substrate, an analog supply pair and a supply pair for the stages that switch, and every bias comes from one reference current.
 
-The figures below come from ``.ci/run`` on a clean clone of commit 9a58207, which runs ``signoff run`` on ``signoff/kamfe.toml``, ``signoff/kamfe_core.toml`` and ``signoff/kamfe_schematic.toml`` (not a release run); the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench of ``signoff/kamfe.toml`` simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. The ENC and the offset sigma are also judged on the schematic alone in ``signoff/kamfe_schematic.toml``. Noise is an estimate from ``.noise`` integrated from 1 Hz to 10 GHz, since ngspice's devices are silent in transient.
+The figures below come from ``.ci/run`` on a clean clone of commit 7760cfa, which runs ``signoff run`` on ``signoff/kamfe.toml``, ``signoff/kamfe_core.toml`` and ``signoff/kamfe_schematic.toml`` (not a release run); the tables are written from that run's ``spec/values.csv`` by ``doc/plots/tables.py``. The CSPA core is drawn and every bench of ``signoff/kamfe.toml`` simulates its extracted netlist with its wiring capacitance; the other blocks are simulated from their schematics with estimated wire loads. The ENC and the offset sigma are also judged on the schematic alone in ``signoff/kamfe_schematic.toml``. Noise is an estimate from ``.noise`` integrated from 1 Hz to 10 GHz, since ngspice's devices are silent in transient.
 
 Pins
 ----
@@ -104,9 +104,11 @@ Results
 
 The netlist column is signoff's own: it reads "schematic" for every bench that holds a schematic block beside the extracted core, "configured" for the core's own benches and "extracted" for the core alone.
 
-The core alone (``signoff/kamfe_core.toml`` in the same run) is drawn in 788.0 by 244.0 um (192,278 um2 in its bounding box, with its filter and hold capacitors), passes DRC and LVS, and keeps 74.5 and 80.1 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (75.4 and 80.6 at slow, 74.2 and 80.3 at fast), in ``bench/core.sp`` with its detector and the real-pole amplifier.
+The core alone (``signoff/kamfe_core.toml`` in the same run) is drawn by hand in 345.8 by 256.2 um (88,596 um2 in its bounding box, 46 % of the first drawing's 192,278 um2), with its capacitors over the rows and its cascode filter on a PMOS gate; it passes DRC and LVS and keeps 75.6 and 80.6 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (76.5 and 81.2 at slow, 75.2 and 80.7 at fast) in ``bench/core.sp`` with its detector and the real-pole amplifier.
 
-Power is 0.47 mW at typical. The ENC at 5 pF is 670.1 e at fast on the extracted core and 695.9 e on the schematic, within the project's own 700 e; the published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core, and the same circuit read 858.3 e on the schematic over 1 Hz to 10 GHz. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold, is 0.226 fC wide (10 to 90 %) with its 50 % point at 13.57 fC at typical, 0.205 fC and 11.91 fC at slow, and 0.275 fC and 16.14 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. Every locked row is met at the three corners. What is not met: the leakage servo's idle (0.024 to 4.72 nA against 0.1 to 1), the headroom of its nanoampere nodes (17.4 mV at fast against 100) and the current left in Mf (2.05 nA at fast against 0.5), rows of the project's own that stand in ``signoff/pending`` after three attempts (``doc/design_notes.rst``), and VR2 at two crossings run outside CI (``doc/crossings.rst``). The restorer's normal mode holds the baseline 2.8 mV above ``vblr`` at slow and 4.9 mV below it at fast (``bench/restorer.sp``); the threshold follows the baseline, since the channel command sets it from each corner's own pulse.
+The channel holds 81,387 um2 of MIM (``make mim-area``: the core's 23,058 um2 drawn, the other blocks' from their schematics: bias 26,667, shaper 12,330, restorer 10,481, the two OTAs 7,990, real-pole amplifier 795, injector 67). The kit recommends at most 174,800 um2 a chip (rule MIM.gR), so it allows two channels: a 64-channel chip would hold 5.21 mm2, 29.8 times the recommendation, and the drawn cores alone 1.48 mm2, 8.4 times. The bias and VR2 filters (20 pF each) are the next to move to MOS gates, where their leakage at fast allows.
+
+Power is 0.47 mW at typical. The ENC at 5 pF is 680.6 e at fast on the extracted core and 695.2 e on the schematic, within the project's own 700 e; the published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core, and the same circuit read 858.3 e on the schematic over 1 Hz to 10 GHz. The model's S-curve at 5 pF, 1000 events against the 215 mV threshold, is 0.229 fC wide (10 to 90 %) with its 50 % point at 13.62 fC at typical, 0.208 fC and 11.94 fC at slow, and 0.279 fC and 16.19 fC at fast, where the gain is lowest. The noise behind it is an estimate from ``.noise``. Every locked row is met at the three corners. What is not met: the leakage servo's idle (0.024 to 4.72 nA against 0.1 to 1), the headroom of its nanoampere nodes (17.4 mV at fast against 100) and the current left in Mf (2.05 nA at fast against 0.5), rows of the project's own that stand in ``signoff/pending`` after three attempts (``doc/design_notes.rst``), and VR2 at two crossings run outside CI (``doc/crossings.rst``). The restorer's normal mode holds the baseline 2.8 mV above ``vblr`` at slow and 4.9 mV below it at fast (``bench/restorer.sp``); the threshold follows the baseline, since the channel command sets it from each corner's own pulse.
 
 Plots
 -----

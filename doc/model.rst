@@ -154,7 +154,7 @@ The S-curve fires 40 strobes at each of 25 injector levels through the sequencer
 Results
 -------
 
-Model against transistors at 5 pF, at the die's code, from the ``model`` bench of ``.ci/run`` on a clean clone of commit 9a58207. The transistor peaks come from the channel with the extracted core and the other blocks as schematics, the rest from the model on parameters of the same run.
+Model against transistors at 5 pF, at the die's code, from the ``model`` bench of ``.ci/run`` on a clean clone of commit 7760cfa. The transistor peaks come from the channel with the extracted core and the other blocks as schematics, the rest from the model on parameters of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -170,47 +170,47 @@ Model against transistors at 5 pF, at the die's code, from the ``model`` bench o
      - 7
      - 
    * - 13 fC peak, transistors / model (mV)
-     - 68.50 / 68.01
-     - 62.19 / 62.56
-     - 55.40 / 56.33
+     - 68.33 / 67.83
+     - 62.02 / 62.36
+     - 55.21 / 56.18
      - 
    * - 33 fC peak, transistors / model (mV)
-     - 173.68 / 172.35
-     - 158.40 / 158.80
-     - 141.62 / 142.94
+     - 173.27 / 171.92
+     - 158.02 / 158.29
+     - 141.20 / 142.55
      - 
    * - 66 fC peak, transistors / model (mV)
-     - 340.80 / 340.60
-     - 317.55 / 317.55
-     - 284.60 / 285.83
+     - 339.99 / 339.93
+     - 316.84 / 316.54
+     - 283.88 / 285.04
      - 
    * - Peak error, 13 / 33 / 66 fC (%)
-     - 0.71 / 0.76 / 0.06
-     - 0.61 / 0.25 / 0.003
-     - 1.68 / 0.93 / 0.43
+     - 0.74 / 0.78 / 0.02
+     - 0.55 / 0.17 / 0.09
+     - 1.75 / 0.96 / 0.41
      - 5
    * - Noise at ``shout``, .noise from 1 Hz to 10 GHz (mV rms)
-     - 0.443
-     - 0.433
-     - 0.458
+     - 0.448
+     - 0.438
+     - 0.463
      - 
    * - Noise in charge at the model's gain (fC rms)
-     - 0.085
-     - 0.090
-     - 0.106
+     - 0.086
+     - 0.091
+     - 0.107
      - 
    * - S-curve 50 % point (fC, model)
-     - 11.91
-     - 13.57
-     - 16.14
+     - 11.94
+     - 13.62
+     - 16.19
      - 
    * - S-curve width, 10 to 90 % (fC, model)
-     - 0.205
-     - 0.226
-     - 0.275
+     - 0.208
+     - 0.229
+     - 0.279
      - 0.3 (stretch)
 
-The S-curve's width meets the stretch row at every corner since the noise is held to the project's 700 e: at fast, where the gain is lowest and the noise highest, 0.106 fC rms makes 0.271 fC of width, and the fit of 1000 events read 0.275 fC. The 50 % point follows the gain at each corner, because the threshold is held at 215 mV.
+The S-curve's width meets the stretch row at every corner since the noise is held to the project's 700 e: at fast, where the gain is lowest and the noise highest, 0.107 fC rms makes 0.275 fC of width, and the fit of 1000 events read 0.279 fC. The 50 % point follows the gain at each corner, because the threshold is held at 215 mV.
 
 The planted fault ``tests/faults/pzamp_bias_length.patch`` starves the real-pole amplifier. Its DC sweep then limits ``pzout``'s swing, which the model applies as a static clip, while in a pulse the transistors go past it: the 66 fC peak errs by 9.61 % at typical and 2.09 % at slow, and at fast the sweep of ``pzout`` turns back, so the bench refuses the fit and gives no figure (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). A run with no figure is no catch, so the fault is judged on the channel's gain, which the slip takes to 6.68 mV/fC at typical since the amplifiers run on 10 uA (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast`` on a patched copy).
 

@@ -17,24 +17,24 @@ The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical cop
 
 ## Status
 
-The whole channel is built on transistors, the CSPA core is drawn, and every bench of `signoff/kamfe.toml` simulates the core's extracted netlist. The channel has split rails (`bench/rails.sp` holds each rail's step at `shout` to 13 mV), its noise is integrated from 1 Hz to 10 GHz and judged on both netlists (`signoff/kamfe_schematic.toml` holds the ENC and the offset sigma on the schematic), the ENC at 5 pF keeps the project's 700 e at every corner on both, the threshold is set 13 fC above the baseline at each corner's own gain, and the trim search refuses a dead or unsettled pulse. Still open in `signoff/pending`: the leakage servo's idle, headroom and Mf-current rows, missed after three attempts (`doc/design_notes.rst`: no sg13_lv NMOS that carries the idle keeps 4 Ut at fast), and VR2 at two crossings run outside CI (`doc/crossings.rst`). The core is redrawn by hand in the next issue.
+The whole channel is built on transistors, the CSPA core is drawn, and every bench of `signoff/kamfe.toml` simulates the core's extracted netlist. The channel has split rails (`bench/rails.sp` holds each rail's step at `shout` to 13 mV), its noise is integrated from 1 Hz to 10 GHz and judged on both netlists (`signoff/kamfe_schematic.toml` holds the ENC and the offset sigma on the schematic), the ENC at 5 pF keeps the project's 700 e at every corner on both, the threshold is set 13 fC above the baseline at each corner's own gain, and the trim search refuses a dead or unsettled pulse. Still open in `signoff/pending`: the leakage servo's idle, headroom and Mf-current rows, missed after three attempts (`doc/design_notes.rst`: no sg13_lv NMOS that carries the idle keeps 4 Ut at fast), and VR2 at two crossings run outside CI (`doc/crossings.rst`). The core is drawn by hand in `layout/kamfe_core.py`: the input device and its cascode in one ringed array with the replica as its end finger, `in`, `gate` and `servo` side by side at one edge, the matched stacks common-centroid under nofill, the capacitors over the rows and the cascode filter on a PMOS gate, in 46 % of the first drawing's bounding box. The other blocks are drawn in the next issue.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 9a58207 (`signoff run` on each configuration, not a release run), at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every bench simulates the core extracted with its wiring capacitance, and the other blocks as schematics with estimated wire loads; rows marked schematic come from `signoff/kamfe_schematic.toml`, where the core is a schematic too. Each deck that depends on the pulse shape finds the die's trim code first: 0 at slow, 3 at typical, 7 at fast.
+Figures from `.ci/run` on a clean clone of commit 7760cfa (`signoff run` on each configuration, not a release run), at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every bench simulates the core extracted with its wiring capacitance, and the other blocks as schematics with estimated wire loads; rows marked schematic come from `signoff/kamfe_schematic.toml`, where the core is a schematic too. Each deck that depends on the pulse shape finds the die's trim code first: 0 at slow, 3 at typical, 7 at fast.
 
 The core first, because the matched MOSFET pair is what sets this design apart (`bench/cspa.sp`):
 
 | Figure | Slow | Typical | Fast | Limit |
 |---|---|---|---|---|
-| CSPA open-loop gain at 1 kHz (dB) | 67.7 | 75.7 | 77.0 | 66 |
+| CSPA open-loop gain at 1 kHz (dB) | 67.4 | 74.6 | 75.4 | 66 |
 | f0 of Mf (nA) | 1.45 | 1.76 | 1.35 | |
 | N, units of Mpz and Cpz | 4 | 4 | 4 | |
-| Charge into `vg2` after 13 fC (fC) | 52.6 | 53.1 | 50.2 | 49.4 to 54.6 |
-| Pole-zero residual into `vg2` 6 us after 13 fC, worse direction (% of the peak) | 0.36 | 0.51 | 0.97 | |
-| The same after 66 fC (%) | 0.30 | 0.10 | 0.43 | |
-| Phase margin of the core alone with its detector and the real-pole amplifier, 5 / 10 pF (deg, `bench/core.sp`, `signoff/kamfe_core.toml`) | 75.4 / 80.6 | 74.5 / 80.1 | 74.2 / 80.3 | 45 |
-| Servo's phase margin, fast mode / normal mode (deg) | 52.4 / 82.5 | 57.7 / 83.7 | 58.3 / 91.6 | 45 |
+| Charge into `vg2` after 13 fC, against a run with no event (fC) | 52.77 | 53.50 | 54.05 | 49.4 to 54.6 |
+| Pole-zero residual into `vg2` 6 us after 13 fC, worse direction (% of the peak) | 0.45 | 0.67 | 0.96 | |
+| The same after 66 fC (%) | 0.37 | 0.21 | 0.57 | |
+| Phase margin of the core alone with its detector and the real-pole amplifier, 5 / 10 pF (deg, `bench/core.sp`, `signoff/kamfe_core.toml`) | 76.5 / 81.2 | 75.6 / 80.6 | 75.2 / 80.7 | 45 |
+| Servo's phase margin, fast mode / normal mode (deg) | 52.8 / 79.8 | 58.4 / 81.3 | 58.4 / 90.9 | 45 |
 | Servo's idle on the side that does not conduct, lowest / highest of no leakage and 5 nA each way (nA, `bench/servo.sp`) | **0.024** / **1.39** | 0.33 / **1.82** | 3.08 / **4.72** | 0.1 to 1, missed |
 | Lowest headroom of the servo's nanoampere nodes (mV) | **32.1** | **36.5** | **17.4** | 100, missed |
 | DC current left in Mf, worse of 5 nA each way (nA) | 0.11 | 0.15 | **2.05** | 0.5, missed |
@@ -43,33 +43,33 @@ The channel:
 
 | Figure | Slow | Typical | Fast | Limit |
 |---|---|---|---|---|
-| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 5.27 / 5.23 | 4.79 / 4.76 | 4.26 / 4.24 | 4 to 6 |
-| Peaking time, 5 / 10 pF (us) | 1.00 / 1.05 | 0.99 / 1.03 | 1.00 / 1.04 | 0.8 to 1.2 |
-| Tail from 6 us after the peak, 13 fC, worse of 5 / 10 pF and of the two leakage directions (%) | 0.36 | 0.39 | 0.70 | 2 |
-| Tail, 66 fC, the same (%) | 0.43 | 0.26 | 0.43 | 2 |
-| Tail, 13 fC, 10 mismatch samples at typical, mean plus 3 sigma (%) | | 0.71 | | 2 |
-| Drift of the tail's no-charge reference (mV) | 0.001 | 0.0005 | 0.0003 | 0.13 |
-| ENC at 5 pF, 1 Hz to 10 GHz, worse direction, extracted core / schematic (e) | 524.2 / 534.6 | 564.0 / 580.5 | 670.1 / 695.9 | 800, own 700 |
-| ENC at 10 pF, the same (e, stretch row) | 588.7 / 597.4 | 629.3 / 643.8 | 737.7 / 761.8 | 900 |
-| Share of the noise power below 1 kHz / above 10 MHz, 5 pF, extracted (%) | 5.2 / 0.38 | 5.6 / 0.62 | 5.5 / 0.87 | |
+| Charge gain, 13 fC, 5 / 10 pF (mV/fC) | 5.26 / 5.21 | 4.77 / 4.75 | 4.25 / 4.23 | 4 to 6 |
+| Peaking time, 5 / 10 pF (us) | 1.00 / 1.03 | 1.00 / 1.03 | 1.01 / 1.05 | 0.8 to 1.2 |
+| Tail from 6 us after the peak, 13 fC, worse of 5 / 10 pF and of the two leakage directions (%) | 0.41 | 0.44 | 0.66 | 2 |
+| Tail, 66 fC, the same (%) | 0.46 | 0.27 | 0.48 | 2 |
+| Tail, 13 fC, 10 mismatch samples at typical, mean plus 3 sigma (%) | | 0.78 | | 2 |
+| Drift of the tail's no-charge reference (mV) | 0.0009 | 0.0005 | 0.0002 | 0.13 |
+| ENC at 5 pF, 1 Hz to 10 GHz, worse direction, extracted core / schematic (e) | 531.1 / 534.4 | 572.3 / 580.1 | 680.6 / 695.2 | 800, own 700 |
+| ENC at 10 pF, the same (e, stretch row) | 595.9 / 597.1 | 637.6 / 642.9 | 747.8 / 759.9 | 900 |
+| Share of the noise power below 1 kHz / above 10 MHz, 5 pF, extracted (%) | 5.1 / 0.37 | 5.4 / 0.60 | 5.3 / 0.85 | |
 | Baseline shift, 5 nA into / out of the input (mV) | 0.03 / 0.03 | 0.03 / 0.03 | 0.09 / 0.09 | 10 |
-| Baseline offset sigma, 30 mismatch samples, extracted / schematic (mV) | | 1.66 / 1.61 | | 5 |
-| Threshold set by the channel command (mV, and fC at the typical 4.79 mV/fC) | 220.9 (14.31 fC) | 212.0 (12.99 fC) | 202.0 (11.62 fC) | |
+| Baseline offset sigma, 30 mismatch samples, extracted / schematic (mV) | | 1.80 / 1.63 | | 5 |
+| Threshold set by the channel command (mV, and fC at the typical 4.79 mV/fC) | 220.3 (14.02 fC) | 212.7 (12.99 fC) | 202.5 (11.66 fC) | |
 | Trim code found with the leakage drawn / sourced | 0 / 0 | 3 / 3 | 7 / 7 | equal |
 | Hits of 4 at 19.5 fC / 6.5 fC, either leakage direction | 4 / 0 | 4 / 0 | 4 / 0 | 4 / 0 |
-| Latency from the injection edge, 19.5 fC (us) | 0.57 | 0.60 | 0.66 | 10 |
-| Step at `shout` for 1 mV on `vdda` / 1 mV on `vssa` / 10 mV on `vddd` / 10 mV on `vssd` (mV) | 0.43 / 4.16 / 0.005 / 0.004 | 0.49 / 4.29 / 0.005 / 0.066 | 0.58 / 4.38 / 0.006 / 1.85 | 13 |
-| Input ground's own step, 1 mV on `vssi` against the detector's return (mV) | 26.5 | 28.7 | 31.1 | |
+| Latency from the injection edge, 19.5 fC (us) | 0.56 | 0.61 | 0.66 | 10 |
+| Step at `shout` for 1 mV on `vdda` / 1 mV on `vssa` / 10 mV on `vddd` / 10 mV on `vssd` (mV) | 0.17 / 4.07 / 0.0045 / 0.0042 | 0.19 / 4.19 / 0.0051 / 0.066 | 0.25 / 4.25 / 0.0059 / 1.85 | 13 |
+| Input ground's own step, 1 mV on `vssi` against the detector's return (mV) | 26.6 | 28.9 | 31.2 | |
 | Power (mW) | | 0.47 | | 0.8 |
-| Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 74.2 / 70.0 / 49.8 / 71.8 / 50.5 | 73.7 / 67.1 / 48.2 / 68.4 / 55.7 | 73.9 / 64.2 / 49.9 / 64.6 / 56.5 | 45 |
-| Start-up settling (ms) | 0.33 | 0.16 | 0.10 | 5 |
-| Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 2.33 | 0.84 | 0.21 | 5 |
-| Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.71 / 0.76 / 0.06 | 0.61 / 0.25 / 0.003 | 1.68 / 0.93 / 0.43 | 5 |
-| S-curve width, 10 to 90 %, model, stretch row (fC) | 0.205 | 0.226 | 0.275 | 0.3 |
+| Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 75.1 / 70.3 / 49.8 / 71.8 / 49.2 | 74.6 / 67.4 / 48.2 / 68.4 / 54.5 | 74.7 / 64.3 / 49.9 / 64.6 / 55.2 | 45 |
+| Start-up settling, the last moment `shout` or VR2 is more than 5 mV from its final value (ms) | 0.28 | 0.50 | 0.50 | 5 |
+| Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 2.21 | 1.23 | 1.32 | 5 |
+| Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.74 / 0.78 / 0.02 | 0.55 / 0.17 / 0.09 | 1.75 / 0.96 / 0.41 | 5 |
+| S-curve width, 10 to 90 %, model, stretch row (fC) | 0.208 | 0.229 | 0.279 | 0.3 |
 
 The published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core; over 1 Hz to 10 GHz the same circuit read 858.3 e on the schematic at fast. The ENC margin came from 10 uA into each amplifier, longer mirror loads in their OTA and VR2's filter at 250 Hz (`doc/design_notes.rst`); the price is the shaper's margin, 48 to 50 degrees against 45.
 
-The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The drawn core is 788.0 by 244.0 um in its bounding box (192,278 um2), with zero DRC errors and an LVS match. `.ci/run` on a clean clone of commit 9a58207 took 3399 s (57 minutes) on 8 cores, above the aim of about 45 minutes: the spec check of `signoff/kamfe.toml` took 2657 s and its faults 502 s.
+The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The core is drawn by hand in 345.8 by 256.2 um (88,596 um2 in its bounding box, 46 % of the first drawing's 192,278 um2), with zero DRC errors and an LVS match; its ports' wiring capacitance against the first drawing is in `doc/design_notes.rst`. The channel holds 81,387 um2 of MIM, the core's 23,058 um2 drawn and the other blocks' from their schematics (`make mim-area`), so the kit's recommended 174,800 um2 a chip (MIM.gR) allows two channels. Since the redrawing, releasing `settle` at 0.5 ms moves `shout` by more than 5 mV for a moment at typical and fast (5.6 mV below its final value for about 2 us at typical, from a copy of the start-up deck with its waveform written out), so the start-up settling reads the release itself there; 20 us later the baseline is within 1.4 mV of its final value at both. `.ci/run` on a clean clone of commit 7760cfa took 6440 s (107 minutes) on 8 cores, above the aim of about 45 minutes: the spec check of `signoff/kamfe.toml` took 77 minutes of it and its faults check 24.
 
 Planted faults, each a patch in `tests/faults/` that the `faults` check of signoff applies to a copy:
 
