@@ -123,7 +123,7 @@ Benches
 - **Trim search of five runs at fast.** The walk from code 3 ran every code to 7 at fast and to 0 at slow. The second run now jumps by the typical 45 ns a code, and the walk goes on a code at a time only until both codes beside the crossing have run: codes 3, 6, 7 at fast, 3, 0 at slow and 3, 2 at typical, with the same codes as before (same command).
 - **Pole-zero charge read the servo's settling.** On the hand-drawn core the charge into ``vg2`` after 13 fC read 54.67 fC at typical against 49.4 to 54.6 (``.ci/run`` on a clean clone of commit 58c4218). The same deck with no event read 1.18 fC over the window: the servo, released from its fast mode 100 us before the event, was still settling, and its current into ``vg2`` rose by about 0.15 pA/us through the window. Each direction of ``bench/cspa.sp`` now runs once with no event and takes that run's charge and currents off the event's: 53.50 fC at typical (a copy of the deck at typical on the extracted core). The settling itself stays in the channel's figures: ``startup_baseline_error`` reads the baseline from 20 us after the release to the end of its 8 ms record.
 - **The pole-zero bench ran out of time at slow.** With a run of no event beside each direction's events, ``bench/cspa.sp`` ran four transients of 560 us with steps of at most 0.1 us, and at slow signoff stopped it after 30 minutes with the sourced direction unfinished (``.ci/run`` on a clean clone of commit 69d4ad2). The run with no event only drifts, so it now takes steps of up to 1 us, and the bench may take 45 minutes: 22 minutes at slow and 9 at typical beside a running CI, with the charge into ``vg2`` at 52.77 and 53.50 fC as before (``signoff sim signoff/kamfe.toml cspa --corner slow,tt``).
-- **The vdda step read as a wrong unit.** With the redrawn core's rails the step at ``shout`` for 1 mV on ``vdda`` fell to 0.17 to 0.25 mV, and signoff, finding it far below its 13 mV limit, took it as not printed in mV (same run). The figure is in mV, and the bench lists it with the digital rails' as printed.
+- **The vdda step read as a wrong unit.** With the redrawn core's rails the step at ``shout`` for 1 mV on ``vdda`` fell to 0.17 to 0.25 mV, and signoff, finding it far below its 13 mV limit, took it as not printed in mV (``.ci/run`` on a clean clone of commit 58c4218). The figure is in mV, and the bench lists it with the digital rails' as printed.
 - **A rail's name read as a vector.** The first rails bench chose its case with ``if $rail = vdda``, which ngspice reads as a vector named ``vdda`` and stops. The bench picks its case by a counter.
 - **Power lost its reference current.** With ``iref`` fed against ``vssa`` its 10 uA no longer flows through the analog supply's source, and ``i(iref_source)`` is no vector for a current source. The power bench saves ``@iref_source[current]`` and adds it and the digital supply's current.
 
@@ -139,5 +139,5 @@ Planted faults
 
 - **Slips that the model follows.** The circuit fault for the model's agreement has to move a peak that the model, fitted to the slipped circuit, cannot follow. Eight slips were tried on a copy and followed by the model to within 5 % (``signoff sim signoff/kamfe.toml model --corner tt``, peak errors at 13 / 33 / 66 fC): a fifth of the shaper's bias current (66 fC at 0.24 %), a tenth (3.4 %), the OTA's output sink at a quarter (0.14 / 0.13 / 0.26 %), a Miller capacitor of 5 pF (0.56 / 0.76 / 0.53 %), the real-pole amplifier's bias mirror copied from the restorer's line (0.04 / 0.48 / 0.98 %, and 0.88 % at slow) or at a fifth of its width (0.17 / 0.18 / 0.46 %), a tenth of its width (0.65 / 1.17 / 3.29 %), and the OTA's tail 10 um long (0.008 / 0.24 / 0.12 %). The OTAs' slewing at 66 fC stays inside the model's error. The planted fault ``tests/faults/model_pzamp_bias_length.patch`` draws that bias mirror 60 um long in place of 6 um: the DC sweep then puts ``pzout``'s swing at about 0.15 V, which the model applies as a static limit, while in a pulse the shaper's middle node follows ``pzout`` and R1 draws less, so the transistors go past it. The 66 fC error is 8.05 % at fast (row model_66fc missed) and 4.44 % at typical, where it would not be caught.
 - **The model's fault crashed at fast.** With the shaper's output pole, the slip of ``tests/faults/pzamp_bias_length.patch`` (the real-pole amplifier's bias mirror 60 um long) made ``pzout``'s DC sweep turn back at fast, so the model bench refused the swing fit ("the sweep never passes 0.9") and row model_66fc had no figure there, which is no catch; at typical it missed by 9.61 % and at slow it read 2.09 % (``signoff sim signoff/kamfe.toml model --corner slow,tt,fast`` on a patched copy). The same slip takes the channel's gain to 6.58 / 6.53 mV/fC at typical and 6.78 / 6.70 at fast (5 / 10 pF), and at slow the peaking time to 1.31 us on code 0 (``... gain --corner slow,tt,fast`` on the patched copy, a figure at every point), so the fault is judged on row gain, a short bench. The model's rows keep no fault of their own: the eight other slips above are followed within 5 %.
-- **The missing-unit patch stopped applying.** ``tests/faults/core_missing_mpz.patch`` still edited the first drawing's array, so on the hand-drawn core the faults check ended in an error (same run). It is remade for the same slip on the new stack: the fourth Mpz unit left out of the schematic, the drawn stack and the list of centroid labels.
+- **The missing-unit patch stopped applying.** ``tests/faults/core_missing_mpz.patch`` still edited the first drawing's array, so on the hand-drawn core the faults check ended in an error (``.ci/run`` on a clean clone of commit 58c4218). It is remade for the same slip on the new stack: the fourth Mpz unit left out of the schematic, the drawn stack and the list of centroid labels.
 - **The fault's patch stopped applying.** Once each amplifier took 10 uA from the bias block, ``tests/faults/pzamp_bias_length.patch`` no longer matched the bias mirror's line and the faults check ended in an error (``.ci/run`` on a clean clone of commit 664ad65). The patch is remade for the same slip on the new line; with the amplifier on about 1 uA the gain reads 6.68 / 6.61 mV/fC at typical (5 / 10 pF) and 5.59 / 5.53 at fast, so the slip is now caught at typical alone (``signoff sim signoff/kamfe.toml gain --corner slow,tt,fast`` on the patched copy).
