@@ -42,7 +42,7 @@ Pins
    * - ``settle``
      - digital input
      - 0 / vdd
-     - fast modes of the restorer and the leakage servo, high during the sequencer's reset
+     - fast modes of the restorer and the leakage servo, high during the sequencer's reset; hold reset, and so ``settle``, high for at least 0.5 ms after the supplies are up, because the restorer's hold node starts at ground: a shorter reset leaves the channel with no output for milliseconds after power-up
    * - ``trim[2:0]``
      - digital input
      - 0 / vdd
@@ -54,7 +54,7 @@ Pins
    * - ``shout``
      - analog output
      - 150 mV baseline, up to about 0.5 V
-     - shaper monitor
+     - shaper monitor, unbuffered: the node after the shaper's output pole (15 kOhm on 2.67 pF), which the restorer and the discriminator read; every figure holds with nothing on it beyond the channel's own wire, so a pad or probe needs a buffer
    * - ``vdda``, ``vssa``
      - supply
      - 1.08 to 1.32 V
@@ -102,7 +102,7 @@ Results
 
 .. include:: datasheet_tables.rst
 
-The netlist column is signoff's own: it reads "schematic" for every bench that holds a schematic block beside the extracted core, "configured" for the core's own benches and "extracted" for the core alone.
+The start-up rows hold the sequencer's reset, and so ``settle``, high until 0.5 ms after the supply ramp, as the ``settle`` row above asks. The netlist column is signoff's own: it reads "schematic" for every bench that holds a schematic block beside the extracted core, "configured" for the core's own benches and "extracted" for the core alone.
 
 The core alone (``signoff/kamfe_core.toml`` in the same run) is drawn by hand in 345.8 by 256.2 um (88,596 um2 in its bounding box, 46 % of the first drawing's 192,278 um2), with its capacitors over the rows and its cascode filter on a PMOS gate; it passes DRC and LVS and keeps 75.6 and 80.6 degrees of phase margin at 5 and 10 pF at typical with its extracted wiring (76.5 and 81.2 at slow, 75.2 and 80.7 at fast) in ``bench/core.sp`` with its detector and the real-pole amplifier.
 

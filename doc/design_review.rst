@@ -91,7 +91,7 @@ A second review of the plan and the first landing found ten more cases, numbered
 Third review
 ------------
 
-A third review read the landed netlists, benches, model and drawn core with short runs on copies of the project, and found 21 more cases, numbered 20 to 40 as in the review. The figures of the failing cases are in the review itself; the rows named here print the figures of the fix.
+A third review read the landed netlists, benches, model and drawn core with short runs on copies of the project, and found 21 more cases, numbered 20 to 40 as in the review; case 41 came from a later reading of the datasheet. The figures of the failing cases are in the review itself; the rows named here print the figures of the fix.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,10 @@ A third review read the landed netlists, benches, model and drawn core with shor
      - ``bench/startup.sp``, rows startup_baseline_error and startup_baseline_error_reversed
    * - 40, capacitor area beyond the kit's recommendation
      - the cascode filter on PMOS gate capacitance (0.3 mV of leakage shift at fast); the 20 pF source-gate filter stays MIM (31 mV); MIM area printed
-     - ``make mim-area``; the bias and VR2 filters with the drawn channel (next issue of work, not built yet)
+     - ``make mim-area``; the bias and VR2 filters with the drawn channel (not built yet)
+   * - 41, datasheet silent on reset length after power-up and load on ``shout``; shipped model parameters out of date
+     - ``settle`` held 0.5 ms after the supplies; ``shout`` unbuffered, a pad needs a buffer; parameters rewritten
+     - datasheet pin table; ``bench/startup.sp``; ``make model-params``
 
 Found while designing
 ---------------------

@@ -70,6 +70,8 @@ Noise is a white charge at each step into the real-pole amplifier. At time 0 the
 Parameters
 ----------
 
+The typical column is ``model/typical.params`` as ``make model-params`` wrote it from the model bench at tt on commit f05c38a, with the extracted core and the other blocks' schematics.
+
 .. list-table::
    :header-rows: 1
 
@@ -88,7 +90,7 @@ Parameters
    * - ``cf_f``
      - Cf
      - real part of charge over ``out`` from 100 kHz to 1 MHz, AC of the whole channel (``bench/model_chain.sp``)
-     - 481.5 fF
+     - 484.3 fF
    * - ``f0_a``
      - f0
      - current into ``vg2`` of the core alone against ``vg2``, operating points from the level of ``out`` to beyond VR2 (``bench/model_core.sp``): a unit's current at 5 Ut over 1 - exp(-5)
@@ -96,31 +98,31 @@ Parameters
    * - ``pz_residual``
      - e
      - the same sweep: a unit's current at VR2 over f0, less 1
-     - 0.0056
+     - 0.0057
    * - ``pz_gain_ohm``, ``pz_a_s``, ``pz_b_s2``
      - R, a_pz, b_pz
      - ``pzout`` over a current into ``vg2``, the real-pole amplifier alone with a 2 pF stand-in for Cpz and loaded by the shaper, at the die's code, times the core's charge into ``vg2`` over 13 fC (``bench/model_blocks.sp``, ``bench/model_core.sp``), 20 kHz to 2 MHz
-     - 1.800 MOhm, 504.2 ns, 0.0371 us2
+     - 1.686 MOhm, 435.3 ns, 0.0099 us2
    * - ``shaper_gain``, ``shaper_a_s``, ``shaper_b_s2``
      - G, a_sh, b_sh
      - ``shout`` over its input, the shaper alone driven through 50 Ohm with its hold level from a source, at the die's code, 20 kHz to 2 MHz
-     - 4.530, 918.0 ns, 0.2273 us2
+     - 4.413, 839.4 ns, 0.2433 us2
    * - ``blr_tau_s``, ``blr_fast_tau_s``
      - tau_blr
      - the high-pass left in ``shout`` over ``pzout`` below 2 kHz (normal) and 200 kHz (``settle`` high), AC of the whole channel
-     - 498 us, 11.4 us
+     - 511 us, 62.4 us
    * - ``baseline_offset_v``
      - offset
      - ``shout`` less ``vblr`` at the channel's operating point
-     - -0.01 mV
+     - -0.29 mV
    * - ``pz_swing_v``, ``pz_knee``, and ``_back``
      - S, k
      - ``pzout`` against a current into ``vg2``, the real-pole amplifier loaded by the shaper, DC sweep (``bench/model_blocks.sp``)
-     - 0.442 V (k 400, a hard clip), back 0.731 V
+     - 0.441 V (k 70), back 0.612 V (k 23)
    * - ``shaper_swing_v``, ``shaper_knee``, and ``_back``
      - S, k
      - ``shout`` against ``pzout`` from a source, the shaper alone with ``vhold`` held, DC sweep
-     - 1.031 V (k 30), back 0.196 V (k 3.6)
+     - 0.913 V (k 22), back 0.228 V (k 2.2)
    * - ``disc_offset_v``
      - 
      - input at which ``hit`` rises through half the supply less ``vth``, DC sweep of the discriminator
@@ -136,11 +138,11 @@ Parameters
    * - ``noise_v``
      - sigma
      - rms at ``shout`` from .noise of the whole channel, 1 Hz to 10 GHz, the worse of 5 nA drawn and sourced
-     - 0.551 mV
+     - 0.438 mV
    * - ``cspa_swing_v``, ``cspa_knee``
      - S, k
      - charge into ``vg2`` within 1 us of steps of 13 to 450 fC against the 13 fC one's, transient of the core alone (``bench/model_core.sp``)
-     - 0.575 V, k 5.4
+     - 0.575 V, k 5.6
 
 Each fit of the AC data is a least-squares fit of the stage's inverse response, each point counted by its relative error and by the pulse's own spectrum, so the fit holds where the peak is made. Counted evenly, the same two-pole forms left the model's peak 4 % high at typical. The amplifiers' S and k go through the points where the DC output has fallen to 98 % and 90 % of its linear value. The CSPA's come from its charge steps, which give too few points for that, so the knee is the one at which the S of each compressed step agree best. The CSPA's swing is read from the charge into ``vg2`` and not from the step of ``out``, because Mf's transcapacitance moves with v and the step of ``out`` is not linear in the charge even where the charge into ``vg2`` is. Without it the model's 66 fC peak was 2.6 % high at slow.
 

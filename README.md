@@ -17,7 +17,7 @@ The feedback transistor Mf (2/60 um, f0 about 1.7 nA) and its four identical cop
 
 ## Status
 
-The whole channel is built on transistors, the CSPA core is drawn, and every bench of `signoff/kamfe.toml` simulates the core's extracted netlist. The channel has split rails (`bench/rails.sp` holds each rail's step at `shout` to 13 mV), its noise is integrated from 1 Hz to 10 GHz and judged on both netlists (`signoff/kamfe_schematic.toml` holds the ENC and the offset sigma on the schematic), the ENC at 5 pF keeps the project's 700 e at every corner on both, the threshold is set 13 fC above the baseline at each corner's own gain, and the trim search refuses a dead or unsettled pulse. Still open in `signoff/pending`: the leakage servo's idle, headroom and Mf-current rows, missed after three attempts (`doc/design_notes.rst`: no sg13_lv NMOS that carries the idle keeps 4 Ut at fast), and VR2 at two crossings run outside CI (`doc/crossings.rst`). The core is drawn by hand in `layout/kamfe_core.py`: the input device and its cascode in one ringed array with the replica as its end finger, `in`, `gate` and `servo` side by side at one edge, the matched stacks common-centroid under nofill, the capacitors over the rows and the cascode filter on a PMOS gate, in 46 % of the first drawing's bounding box. The other blocks are drawn in the next issue.
+The whole channel is built on transistors, the CSPA core is drawn, and every bench of `signoff/kamfe.toml` simulates the core's extracted netlist. The channel has split rails (`bench/rails.sp` holds each rail's step at `shout` to 13 mV), its noise is integrated from 1 Hz to 10 GHz and judged on both netlists (`signoff/kamfe_schematic.toml` holds the ENC and the offset sigma on the schematic), the ENC at 5 pF keeps the project's 700 e at every corner on both, the threshold is set 13 fC above the baseline at each corner's own gain, and the trim search refuses a dead or unsettled pulse. Still open in `signoff/pending`: the leakage servo's idle, headroom and Mf-current rows, missed after three attempts (`doc/design_notes.rst`: no sg13_lv NMOS that carries the idle keeps 4 Ut at fast), and VR2 at two crossings run outside CI (`doc/crossings.rst`). The core is drawn by hand in `layout/kamfe_core.py`: the input device and its cascode in one ringed array with the replica as its end finger, `in`, `gate` and `servo` side by side at one edge, the matched stacks common-centroid under nofill, the capacitors over the rows and the cascode filter on a PMOS gate, in 46 % of the first drawing's bounding box. The other blocks are not drawn yet.
 
 ## Results
 
@@ -62,14 +62,14 @@ The channel:
 | Input ground's own step, 1 mV on `vssi` against the detector's return (mV) | 26.6 | 28.9 | 31.2 | |
 | Power (mW) | | 0.47 | | 0.8 |
 | Phase margins, CSPA / real-pole amplifier / shaper / restorer / servo (deg, `bench/stability.sp`) | 75.1 / 70.3 / 49.8 / 71.8 / 49.2 | 74.6 / 67.4 / 48.2 / 68.4 / 54.5 | 74.7 / 64.3 / 49.9 / 64.6 / 55.2 | 45 |
-| Start-up settling, the last moment `shout` or VR2 is more than 5 mV from its final value (ms) | 0.28 | 0.50 | 0.50 | 5 |
+| Start-up settling with reset held 0.5 ms after the supply ramp, the last moment `shout` or VR2 is more than 5 mV from its final value (ms) | 0.28 | 0.50 | 0.50 | 5 |
 | Baseline error 20 us after the release, worst of 5 / 10 pF and both directions (mV) | 2.21 | 1.23 | 1.32 | 5 |
 | Model against transistors, peak at 13 / 33 / 66 fC (%) | 0.74 / 0.78 / 0.02 | 0.55 / 0.17 / 0.09 | 1.75 / 0.96 / 0.41 | 5 |
 | S-curve width, 10 to 90 %, model, stretch row (fC) | 0.208 | 0.229 | 0.279 | 0.3 |
 
 The published 782 e of the last release was integrated from 100 Hz to 100 MHz on the extracted core; over 1 Hz to 10 GHz the same circuit read 858.3 e on the schematic at fast. The ENC margin came from 10 uA into each amplifier, longer mirror loads in their OTA and VR2's filter at 250 Hz (`doc/design_notes.rst`); the price is the shaper's margin, 48 to 50 degrees against 45.
 
-The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The core is drawn by hand in 345.8 by 256.2 um (88,596 um2 in its bounding box, 46 % of the first drawing's 192,278 um2), with zero DRC errors and an LVS match; its ports' wiring capacitance against the first drawing is in `doc/design_notes.rst`. The channel holds 81,387 um2 of MIM, the core's 23,058 um2 drawn and the other blocks' from their schematics (`make mim-area`), so the kit's recommended 174,800 um2 a chip (MIM.gR) allows two channels. Since the redrawing, releasing `settle` at 0.5 ms moves `shout` by more than 5 mV for a moment at typical and fast (5.6 mV below its final value for about 2 us at typical, from a copy of the start-up deck with its waveform written out), so the start-up settling reads the release itself there; 20 us later the baseline is within 1.4 mV of its final value at both. `.ci/run` on a clean clone of commit 7760cfa took 6440 s (107 minutes) on 8 cores, above the aim of about 45 minutes: the spec check of `signoff/kamfe.toml` took 77 minutes of it and its faults check 24.
+The sequencer's logic bench around the model makes 43 checks with no failure, the reset test leaves no output bit unknown, and the routed sequencer has no violation, 8.83 and 9.53 ns of setup slack and 0.245 and 0.086 ns of hold slack at the slow and fast Liberty corners. The core is drawn by hand in 345.8 by 256.2 um (88,596 um2 in its bounding box, 46 % of the first drawing's 192,278 um2), with zero DRC errors and an LVS match; its ports' wiring capacitance against the first drawing is in `doc/design_notes.rst`. The channel holds 81,387 um2 of MIM, the core's 23,058 um2 drawn and the other blocks' from their schematics (`make mim-area`), so the kit's recommended 174,800 um2 a chip (MIM.gR) allows two channels. Since the redrawing, releasing `settle` at 0.5 ms moves `shout` by more than 5 mV for a moment at typical and fast (5.6 mV below its final value for about 2 us at typical, from a copy of the start-up deck with its waveform written out), so the start-up settling reads the release itself there; 20 us later the baseline is within 1.4 mV of its final value at both. Reset, and so `settle`, must be held high for at least 0.5 ms after the supplies are up, because the restorer's hold node starts at ground; a shorter reset leaves the channel with no output for milliseconds. `shout` is unbuffered (the datasheet's pin table): a pad or probe on it needs a buffer. `.ci/run` on a clean clone of commit 7760cfa took 6440 s (107 minutes) on 8 cores, above the aim of about 45 minutes: the spec check of `signoff/kamfe.toml` took 77 minutes of it and its faults check 24.
 
 Planted faults, each a patch in `tests/faults/` that the `faults` check of signoff applies to a copy:
 
