@@ -123,7 +123,7 @@ Benches
 - **Trim search of five runs at fast.** The walk from code 3 ran every code to 7 at fast and to 0 at slow. The second run now jumps by the typical 45 ns a code, and the walk goes on a code at a time only until both codes beside the crossing have run: codes 3, 6, 7 at fast, 3, 0 at slow and 3, 2 at typical, with the same codes as before (same command).
 - **Pole-zero charge read the servo's settling.** On the hand-drawn core the charge into ``vg2`` after 13 fC read 54.67 fC at typical against 49.4 to 54.6 (``.ci/run`` on a clean clone of commit 58c4218). The same deck with no event read 1.18 fC over the window: the servo, released from its fast mode 100 us before the event, was still settling, and its current into ``vg2`` rose by about 0.15 pA/us through the window. Each direction of ``bench/cspa.sp`` now runs once with no event and takes that run's charge and currents off the event's: 53.50 fC at typical (a copy of the deck at typical on the extracted core). The settling itself stays in the channel's figures: ``startup_baseline_error`` reads the baseline from 20 us after the release to the end of its 8 ms record.
 - **The pole-zero bench ran out of time at slow.** With a run of no event beside each direction's events, ``bench/cspa.sp`` ran four transients of 560 us with steps of at most 0.1 us, and at slow signoff stopped it after 30 minutes with the sourced direction unfinished (``.ci/run`` on a clean clone of commit 69d4ad2). The run with no event only drifts, so it now takes steps of up to 1 us, and the bench may take 45 minutes: 22 minutes at slow and 9 at typical beside a running CI, with the charge into ``vg2`` at 52.77 and 53.50 fC as before (``signoff sim signoff/kamfe.toml cspa --corner slow,tt``).
-- **The pole-zero and servo benches ran out of time on a busier host.** The clean-clone CI of commit b3af46f, with the circuit of 7760cfa, took 7438 s for the spec check against 4609 s, and signoff stopped ``bench/cspa.sp`` at slow after its 45 minutes and ``bench/servo.sp`` at slow after 30: the core's rows had no figure at slow, and the missing-Mpz fault, judged on ``pole_zero_charge``, could catch nothing. Beside a CI on the same host the servo's slow run took 44 minutes, with its figures as before, and the pole-zero run had not finished after 60 (``signoff sim signoff/kamfe.toml servo --corner slow`` and ``... cspa --corner slow``). The benches now get 60 and 90 minutes; no deck changed.
+- **The pole-zero and servo benches ran out of time on a busier host.** The clean-clone CI of commit b3af46f, with the circuit of 7760cfa, took 7438 s for the spec check against 4609 s, and signoff stopped ``bench/cspa.sp`` at slow after its 45 minutes and ``bench/servo.sp`` at slow after 30: the core's rows had no figure at slow, and the missing-Mpz fault, judged on ``pole_zero_charge``, could catch nothing. Beside a CI on the same host the servo's slow run took 44 minutes, with its figures as before, and the pole-zero run had not finished after 60 (``signoff sim signoff/kamfe.toml servo --corner slow`` and ``... cspa --corner slow``). The benches now get 60 and 90 minutes; no deck changed. With the host otherwise idle the pole-zero bench's two slow runs took 28 minutes, with 52.77 fC into ``vg2`` as before (``... cspa --corner slow``).
 - **The vdda step read as a wrong unit.** With the redrawn core's rails the step at ``shout`` for 1 mV on ``vdda`` fell to 0.17 to 0.25 mV, and signoff, finding it far below its 13 mV limit, took it as not printed in mV (``.ci/run`` on a clean clone of commit 58c4218). The figure is in mV, and the bench lists it with the digital rails' as printed.
 - **A rail's name read as a vector.** The first rails bench chose its case with ``if $rail = vdda``, which ngspice reads as a vector named ``vdda`` and stops. The bench picks its case by a counter.
 - **Power lost its reference current.** With ``iref`` fed against ``vssa`` its 10 uA no longer flows through the analog supply's source, and ``i(iref_source)`` is no vector for a current source. The power bench saves ``@iref_source[current]`` and adds it and the digital supply's current.
